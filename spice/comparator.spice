@@ -1,0 +1,3 @@
+* comparator
+.subckt comparator inp inn dout ib en ready vdd vss
+.ends comparator

@@ -1,0 +1,3 @@
+* rf_fet
+.subckt rf_fet d g cg vss
+.ends rf_fet
