@@ -1,3 +1,175 @@
 * bias_gen
+
+* Trim resistor unit
+* Every segment is built from equal units so that the head resistance keeps the binary ratios.
+.subckt bias_unit a b vss
+xr a b vss sky130_fd_pr__res_high_po w=1.41 l=2.47
+.ends bias_unit
+
+* Core resistor, 16 fixed units and segments of 1, 2, 4 and 8 units
+.subckt bias_trim top b0 b1 b2 b3 vss
+xf1 top f1 vss bias_unit
+xf2 f1 f2 vss bias_unit
+xf3 f2 f3 vss bias_unit
+xf4 f3 f4 vss bias_unit
+xf5 f4 f5 vss bias_unit
+xf6 f5 f6 vss bias_unit
+xf7 f6 f7 vss bias_unit
+xf8 f7 f8 vss bias_unit
+xf9 f8 f9 vss bias_unit
+xf10 f9 f10 vss bias_unit
+xf11 f10 f11 vss bias_unit
+xf12 f11 f12 vss bias_unit
+xf13 f12 f13 vss bias_unit
+xf14 f13 f14 vss bias_unit
+xf15 f14 f15 vss bias_unit
+xf16 f15 a0 vss bias_unit
+
+* Bit 0
+xs0u1 a0 a1 vss bias_unit
+* Bit 1
+xs1u1 a1 c1 vss bias_unit
+xs1u2 c1 a2 vss bias_unit
+* Bit 2
+xs2u1 a2 c21 vss bias_unit
+xs2u2 c21 c22 vss bias_unit
+xs2u3 c22 c23 vss bias_unit
+xs2u4 c23 a3 vss bias_unit
+* Bit 3
+xs3u1 a3 c31 vss bias_unit
+xs3u2 c31 c32 vss bias_unit
+xs3u3 c32 c33 vss bias_unit
+xs3u4 c33 c34 vss bias_unit
+xs3u5 c34 c35 vss bias_unit
+xs3u6 c35 c36 vss bias_unit
+xs3u7 c36 c37 vss bias_unit
+xs3u8 c37 vss vss bias_unit
+
+* Segment shorts
+* Wide switches keep Ron near 1 % of one unit, since every closed switch stays in series.
+xm0 a0 b0 a1 vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=2.9 pd=23 ps=23
+xm1 a1 b1 a2 vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=2.9 pd=23 ps=23
+xm2 a2 b2 a3 vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=2.9 pd=23 ps=23
+xm3 a3 b3 vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=2.9 pd=23 ps=23
+.ends bias_trim
+
+* Beta multiplier core
+* pgd is the drain of the pfet diode and pg the mirror gate line. bias_gen joins them, and the loop
+* bench breaks the loop between them.
+.subckt bias_core pgd pg ng b0 b1 b2 b3 vdd vss
+* pfet mirror of 2 um fingers, the unit of every pfet mirror, L 4 for low channel-length modulation
+xmp1 ng pg vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=4 nf=25 ad=7.5 as=7.5 pd=60 ps=60
+xmp2 pgd pgd vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=4 nf=25 ad=7.5 as=7.5 pd=60 ps=60
+
+* nfet diode, W/L 10 at 5 uA for near weak inversion, L 4 against DIBL
+xmn1 ng ng vss vss sky130_fd_pr__nfet_01v8 w=40 l=4 nf=4 ad=11.6 as=11.6 pd=82 ps=82
+
+* Ratio 8 nfet, repeated for independent mismatch
+xmn2a pgd ng nr vss sky130_fd_pr__nfet_01v8 w=40 l=4 nf=4 ad=11.6 as=11.6 pd=82 ps=82
+xmn2b pgd ng nr vss sky130_fd_pr__nfet_01v8 w=40 l=4 nf=4 ad=11.6 as=11.6 pd=82 ps=82
+xmn2c pgd ng nr vss sky130_fd_pr__nfet_01v8 w=40 l=4 nf=4 ad=11.6 as=11.6 pd=82 ps=82
+xmn2d pgd ng nr vss sky130_fd_pr__nfet_01v8 w=40 l=4 nf=4 ad=11.6 as=11.6 pd=82 ps=82
+xmn2e pgd ng nr vss sky130_fd_pr__nfet_01v8 w=40 l=4 nf=4 ad=11.6 as=11.6 pd=82 ps=82
+xmn2f pgd ng nr vss sky130_fd_pr__nfet_01v8 w=40 l=4 nf=4 ad=11.6 as=11.6 pd=82 ps=82
+xmn2g pgd ng nr vss sky130_fd_pr__nfet_01v8 w=40 l=4 nf=4 ad=11.6 as=11.6 pd=82 ps=82
+xmn2h pgd ng nr vss sky130_fd_pr__nfet_01v8 w=40 l=4 nf=4 ad=11.6 as=11.6 pd=82 ps=82
+
+* Trimmed resistor
+xtrim nr b0 b1 b2 b3 vss bias_trim
+.ends bias_core
+
+* Bias generator body
+.subckt bias_body bias0 bias1 bias2 bias3 ibias_mon ready ib_rf ib_det ib_cm ib_bb ib_dac ib_cmp en test_en vdd vss pgd pg
+xcore pgd pg ng bias0 bias1 bias2 bias3 vdd vss bias_core
+
+* Enable logic
+xmeip enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
+xmein enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.6 ps=1.6
+
+* Off state
+xmoffp pg en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
+xmoffn ng enb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
+xmoffs ngs enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
+
+* Start-up
+* The weak pull-up holds st high until the ng copy outgrows it, and st then stays near vss, so
+* the start-up device is off with Vgs near zero once the loop runs.
+xmsue su enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xmsu st vss su vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xmsd st ng vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 nf=2 ad=5.8 as=5.8 pd=42 ps=42
+xmsoff st enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xmst pg st vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.4 ps=1.4
+
+* Sourced outputs, 0.2 uA a finger
+xmrf ib_rf pg vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=4 nf=50 ad=15 as=15 pd=120 ps=120
+xmcm ib_cm pg vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 nf=5 ad=1.5 as=1.5 pd=12 ps=12
+xmdet ib_det pg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.6 ps=4.6
+
+* Sink mirror, fed 2 uA
+* A separate L 8 nfet in moderate inversion gives the sunk outputs far lower DIBL than the core nfets.
+xmsf ngs pg vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=4 nf=10 ad=3 as=3 pd=24 ps=24
+xmsn ngs ngs vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 nf=2 ad=0.87 as=0.87 pd=6.6 ps=6.6
+xmbb ib_bb ngs vss vss sky130_fd_pr__nfet_01v8 w=20 l=8 nf=10 ad=3 as=3 pd=24 ps=24
+xmcmp ib_cmp ngs vss vss sky130_fd_pr__nfet_01v8 w=10 l=8 nf=5 ad=1.5 as=1.5 pd=12 ps=12
+xmdac ib_dac ngs vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.6 ps=4.6
+
+* Monitor enable, test_en and en
+xmtp1 tmb test_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
+xmtp2 tmb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
+xmtn1 tmb test_en tn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
+xmtn2 tn en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
+xmtip tm tmb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
+xmtin tm tmb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.6 ps=1.6
+
+* Monitor mirror
+xmgn pg tm pm vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
+xmgp pg tmb pm vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
+xmgoff pm tm vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
+xmmon ibias_mon pm vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=4 nf=50 ad=15 as=15 pd=120 ps=120
+
+* Ready detector
+* The replica is eight copy widths on ten times the trimmed resistor, so it sinks less than
+* the 1/8 copy of the diode current only above 80 % of the settled current, at any code.
+xmrc rc ng vss vss sky130_fd_pr__nfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.6 ps=10.6
+xmrp1 rc rc vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=4 nf=3 ad=0.9 as=0.9 pd=7.2 ps=7.2
+xmrp2 rs rc vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=4 nf=3 ad=0.9 as=0.9 pd=7.2 ps=7.2
+xmrr rs ng rr vss sky130_fd_pr__nfet_01v8 w=40 l=4 nf=8 ad=6 as=6 pd=48 ps=48
+xrtrim rr bias0 bias1 bias2 bias3 vss bias_trim10
+
+* Ready logic
+* The first inverter is long to limit its crossing current while rs moves slowly.
+xmr1p rsb rs vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xmr1n rsb rs vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xmr2p rn1 rsb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
+xmr2q rn2 st rn1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
+xmr2r rnd enb rn2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
+xmr2n rnd rsb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.6 ps=1.6
+xmr2m rnd st vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.6 ps=1.6
+xmr2o rnd enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.6 ps=1.6
+xmr3p rdb rnd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
+xmr3n rdb rnd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.6 ps=1.6
+xmr4p ready rdb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
+xmr4n ready rdb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
+.ends bias_body
+
+* Replica resistor, ten times the core resistor at every code
+* Each segment is one long resistor, sized for ten units including its head resistance.
+.subckt bias_trim10 top b0 b1 b2 b3 vss
+xf1 top f1 vss sky130_fd_pr__res_high_po w=1.41 l=146.08
+xf2 f1 f2 vss sky130_fd_pr__res_high_po w=1.41 l=146.08
+xf3 f2 f3 vss sky130_fd_pr__res_high_po w=1.41 l=146.08
+xf4 f3 a0 vss sky130_fd_pr__res_high_po w=1.41 l=146.08
+xs0 a0 a1 vss sky130_fd_pr__res_high_po w=1.41 l=35.61
+xs1 a1 a2 vss sky130_fd_pr__res_high_po w=1.41 l=72.43
+xs2 a2 a3 vss sky130_fd_pr__res_high_po w=1.41 l=146.08
+xs3 a3 c3 vss sky130_fd_pr__res_high_po w=1.41 l=146.08
+xs4 c3 vss vss sky130_fd_pr__res_high_po w=1.41 l=146.08
+xm0 a0 b0 a1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.6 ps=8.6
+xm1 a1 b1 a2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.6 ps=8.6
+xm2 a2 b2 a3 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.6 ps=8.6
+xm3 a3 b3 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.6 ps=8.6
+.ends bias_trim10
+
 .subckt bias_gen bias0 bias1 bias2 bias3 ibias_mon ready ib_rf ib_det ib_cm ib_bb ib_dac ib_cmp en test_en vdd vss
+xbody bias0 bias1 bias2 bias3 ibias_mon ready ib_rf ib_det ib_cm ib_bb ib_dac ib_cmp en test_en vdd vss pg pg bias_body
 .ends bias_gen

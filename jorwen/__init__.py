@@ -1,0 +1,1 @@
+"""Jorwen wake-up receiver: production trim, benches and bit decision."""

@@ -1,0 +1,172 @@
+"""Command benches: chain, threshold and bias, each trimming its die first."""
+
+import math
+import os
+import sys
+import time as clock
+from pathlib import Path
+
+import numpy as np
+
+from jorwen import bits
+from jorwen.die import CARRIER_HZ, NgspiceDie, die_deck
+from jorwen.trim import TARGET_MV, Tester, TrimError, write_table
+
+PORT_EMF_PEAK = 6.32e-3  # -40 dBm available from 50 ohm
+NOMINAL_THR_CODE = 19
+CHAIN_LEAD = 1e-6
+POINTS_PER_CYCLE = 12
+
+
+def environment():
+    try:
+        return {
+            "header": os.environ["SIGNOFF_HEADER"],
+            "netlist": os.environ["SIGNOFF_NETLIST"],
+            "folder": Path(os.environ["SIGNOFF_DIR"]),
+            "vdd": float(os.environ["SIGNOFF_VDD"]),
+            "temperature": float(os.environ["SIGNOFF_TEMP"]),
+            "corner": os.environ.get("SIGNOFF_CORNER", "?"),
+            "seed": os.environ.get("SIGNOFF_SEED", ""),
+        }
+    except KeyError as error:
+        raise SystemExit(f"not run by signoff: {error} is not set")
+
+
+def figure(name, value):
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def open_die(setting):
+    log = (setting["folder"] / "ngspice.log").open("w")
+    deck = die_deck([f".include {setting['header']}"], setting["netlist"])
+    (setting["folder"] / "die.sp").write_text("\n".join(deck) + "\n")
+    return NgspiceDie(deck, log=log)
+
+
+def die_name(setting):
+    return setting["corner"] + (f"_sample{setting['seed']}" if setting["seed"] else "")
+
+
+def report(text):
+    print(text, flush=True)
+
+
+def move_to_corner(die, tester, setting):
+    """Hold the trimmed codes and set the row's temperature and supply."""
+    tester.temperature = setting["temperature"]
+    die.set_temperature(setting["temperature"])
+    die.set_supply(setting["vdd"])
+    report(f"codes held, now at {setting['temperature']} C and {setting['vdd']} V")
+
+
+def threshold(setting):
+    die = open_die(setting)
+    tester = Tester(die, report=report)
+    name = die_name(setting)
+
+    die.set_temperature(27.0)
+    die.set_supply(1.8)
+    die.set_pin("en", 1)
+    die.set_pin("test_en", 1)
+    tester.set_bias_code(8)
+    tester.set_thr_code(NOMINAL_THR_CODE)
+    untrimmed = tester.measure_rising_trip()
+    report(f"untrimmed trip at codes {NOMINAL_THR_CODE}/8: {untrimmed:.3f} mV")
+
+    result = tester.trim(name, record_bias_shift=True)
+    write_table(setting["folder"] / "trim_table.csv", [result])
+    move_to_corner(die, tester, setting)
+    trip = tester.measure_rising_trip()
+
+    figure("thr_code", result.thr_code)
+    figure("bias_code", result.bias_code)
+    figure("trimmed_mv", result.threshold_mv)
+    figure("trip_before_bias_mv", result.trip_before_bias_mv)
+    figure("trip_after_bias_mv", result.trip_after_bias_mv)
+    figure("trip_mv", trip)
+    figure("untrimmed_mv", abs(untrimmed - TARGET_MV))
+    figure("error_mv", abs(trip - TARGET_MV))
+
+
+def bias(setting):
+    die = open_die(setting)
+    tester = Tester(die, report=report)
+    result = tester.trim(die_name(setting))
+    write_table(setting["folder"] / "trim_table.csv", [result])
+    move_to_corner(die, tester, setting)
+    current = tester.current_trial()
+    figure("bias_code", result.bias_code)
+    figure("current_ua", current)
+    figure("error_pct", abs(current - 10.0) / 10.0 * 100)
+
+
+def chain(setting):
+    started = clock.time()
+    die = open_die(setting)
+    tester = Tester(die, report=report)
+    result = tester.trim(die_name(setting))
+    write_table(setting["folder"] / "trim_table.csv", [result])
+    move_to_corner(die, tester, setting)
+    rising = tester.measure_rising_trip()
+    falling = tester.measure_falling_trip(rising)
+    report(f"trip points at the corner: rising {rising:.3f} mV, falling {falling:.3f} mV")
+
+    die.set_pin("test_en", 0)
+    sent = bits.sent_bits()
+    die.set_carrier(PORT_EMF_PEAK, bits.envelope(sent, CHAIN_LEAD))
+    stop = CHAIN_LEAD + len(sent) * bits.BIT_PERIOD
+    report(f"pattern {''.join(map(str, sent))} at -40 dBm, {stop * 1e6:.0f} us of transient")
+    sim_start = clock.time()
+    trial = die.tran(stop, step=2e-9, max_step=1 / (POINTS_PER_CYCLE * CARRIER_HZ))
+    if not trial.ok or len(trial.time) < 2 or trial.time[-1] < stop * (1 - 1e-6):
+        raise TrimError(f"chain transient failed: {' | '.join(trial.errors)[:300]}")
+    if abs(trial.temperature - setting["temperature"]) > 0.01:
+        raise TrimError(f"chain ran at {trial.temperature} C, not {setting['temperature']} C")
+    report(f"transient: {len(trial.time)} points in {clock.time() - sim_start:.0f} s")
+
+    time = trial.time
+    decision = bits.decide(time, trial.vectors["dout"], setting["vdd"], CHAIN_LEAD, sent)
+    report("sent     " + "".join(map(str, sent)))
+    report("received " + "".join("x" if bit is None else str(bit) for bit in decision.received))
+    margin = bits.eye_margin(time, trial.vectors["gate_diff"], CHAIN_LEAD, sent,
+                             rising * 1e-3, falling * 1e-3)
+    window = time >= CHAIN_LEAD
+    supply_w = -np.trapezoid(trial.vectors["supply"][window] * setting["vdd"], time[window]) \
+        / (time[-1] - CHAIN_LEAD)
+    idle = (time >= CHAIN_LEAD * 0.5) & (time < CHAIN_LEAD + bits.IDLE_BEFORE * bits.BIT_PERIOD)
+    lna = float(np.mean(trial.vectors["load_coil"][idle]))
+
+    figure("thr_code", result.thr_code)
+    figure("bias_code", result.bias_code)
+    figure("bit_errors", decision.errors)
+    if math.isfinite(decision.rise_s) and math.isfinite(decision.fall_s):
+        figure("rise_us", decision.rise_s * 1e6)
+        figure("fall_us", decision.fall_s * 1e6)
+    else:
+        report("rise_us and fall_us: no carrier edge reached dout")
+    figure("eye_margin_mv", margin * 1e3)
+    figure("supply_uw", supply_w * 1e6)
+    figure("lna_ua", lna * 1e6)
+    figure("chain_seconds", clock.time() - started)
+
+
+BENCHES = {"chain": chain, "threshold": threshold, "bias": bias}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        print(f"usage: python3 -m jorwen.benches {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    setting = environment()
+    try:
+        BENCHES[argv[0]](setting)
+    except TrimError as error:
+        print(f"{argv[0]}: FAILED: {error}", flush=True)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

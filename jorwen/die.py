@@ -1,0 +1,166 @@
+"""Jorwen die on a simulated tester."""
+
+import dataclasses
+import math
+import os
+from pathlib import Path
+
+import numpy as np
+
+from jorwen.ngspice import NgspiceError, Session
+
+ROOT = Path(__file__).resolve().parent.parent
+
+LEAF_CELLS = ["rf_fet", "det_pair", "bb_pair", "thr_dac", "comparator", "bias_gen"]
+PARENT_CELLS = ["rf_stage", "detector", "bb_amp", "jorwen", "offcore"]
+
+CARRIER_HZ = 2.45e9
+VCM_NOMINAL = 0.55
+PIN_RESISTANCE = "1k"
+DOUT_LOAD = "0.5p"
+
+THR_PINS = [f"thr{bit}" for bit in range(6)]
+BIAS_PINS = [f"bias{bit}" for bit in range(4)]
+LOGIC_PINS = THR_PINS + BIAS_PINS + ["en", "test_en"]
+
+SAVED = {
+    "dout": "dout",
+    "ref": "xdut.ref",
+    "det": "xdut.det",
+    "monitor": "vmon#branch",
+    "supply": "vsupply#branch",
+    "load_coil": "vld#branch",
+}
+
+
+@dataclasses.dataclass
+class Trial:
+    ok: bool
+    errors: list
+    temperature: float
+    plot: str
+    time: np.ndarray
+    vectors: dict
+
+
+def kit_header(corner="tt", seed=None):
+    """Model lines for a run outside signoff, from the kit's own library."""
+    library = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
+    if not library.exists():
+        raise FileNotFoundError(f"kit library not found: {library}")
+    section = corner if seed is None else f"{corner}_mm"
+    lines = [f".lib {library} {section}"]
+    if seed is not None:
+        lines.append(f".option seed={seed}")
+    return lines
+
+
+def testbench_lines():
+    """The tester around the macro, with every pin driven through a source impedance."""
+    pins = " ".join(["vdd", "0", "rf_in", "rf_load", "en", "test_en", "test_p", "test_n"]
+                    + THR_PINS + BIAS_PINS + ["ibias_mon", "dout"])
+    lines = [
+        f"xdut {pins} jorwen",
+        "xoff port rf_in rf_load vdd_ld 0 offcore",
+        "vsupply vdd 0 dc 1.8",
+        "vld vdd vdd_ld dc 0",
+        f"brf port_emf 0 v = v(rf_amp) * v(rf_env) * sin({2 * math.pi * CARRIER_HZ:.10e} * time)",
+        "rport port_emf port 50",
+        "vrfamp rf_amp 0 dc 0",
+        "venv rf_env 0 pwl(0 0 1 0)",
+        f"vtp test_p_drive 0 pwl(0 {VCM_NOMINAL} 1 {VCM_NOMINAL})",
+        f"rtp test_p_drive test_p {PIN_RESISTANCE}",
+        f"vtn test_n_drive 0 pwl(0 {VCM_NOMINAL} 1 {VCM_NOMINAL})",
+        f"rtn test_n_drive test_n {PIN_RESISTANCE}",
+        "vmon ibias_mon 0 dc 0.9",
+        f"cdout dout 0 {DOUT_LOAD}",
+    ]
+    for pin in LOGIC_PINS:
+        lines.append(f"v{pin} {pin}_drive 0 dc 0")
+        lines.append(f"r{pin} {pin}_drive {pin} {PIN_RESISTANCE}")
+    lines.append(".save " + " ".join(
+        f"i({name.split('#')[0]})" if name.endswith("#branch") else f"v({name})"
+        for name in SAVED.values()))
+    return lines
+
+
+def die_deck(header_lines, netlist=None, root=ROOT):
+    """The whole deck of one die: models, cells, tester."""
+    lines = ["* Jorwen die on the tester"]
+    lines += header_lines
+    if netlist is not None:
+        lines.append(f".include {netlist}")
+    else:
+        lines += [f".include {root / 'spice' / (cell + '.spice')}" for cell in LEAF_CELLS]
+    lines += [f".include {root / 'spice' / (cell + '.spice')}" for cell in PARENT_CELLS]
+    lines += testbench_lines()
+    lines.append(".end")
+    return lines
+
+
+class NgspiceDie:
+    """A die in a shared-library session, driven through its bench sources with alter."""
+
+    def __init__(self, deck_lines, log=None):
+        self.session = Session(log=log)
+        self.session.command("set num_threads=1")
+        self.session.command("set ngbehavior=hsa")
+        self.session.load(deck_lines)
+        self.vdd = 1.8
+        self.levels = {pin: 0 for pin in LOGIC_PINS}
+
+    def set_supply(self, volts):
+        self.vdd = volts
+        self.session.command(f"alter @vsupply[dc] = {volts}")
+        for pin, level in self.levels.items():
+            self.set_pin(pin, level)
+
+    def set_temperature(self, celsius):
+        self.session.command(f"option temp = {celsius}")
+
+    def set_pin(self, pin, level):
+        self.levels[pin] = level
+        self.session.command(f"alter @v{pin}[dc] = {self.vdd if level else 0}")
+
+    def set_test_input(self, points):
+        """Drive the differential test input about the nominal v_cm, points in (s, V)."""
+        for source, sign in (("vtp", 0.5), ("vtn", -0.5)):
+            values = " ".join(f"{time:.6e} {VCM_NOMINAL + sign * volts:.9f}" for time, volts in points)
+            self.session.command(f"alter @{source}[pwl] = [ {values} ]")
+
+    def set_carrier(self, emf_peak, envelope):
+        """Set the port's carrier EMF and its envelope, points in (s, 0..1)."""
+        self.session.command(f"alter @vrfamp[dc] = {emf_peak}")
+        values = " ".join(f"{time:.9e} {level:.6f}" for time, level in envelope)
+        self.session.command(f"alter @venv[pwl] = [ {values} ]")
+
+    def tran(self, stop, step=None, max_step=None):
+        step = step or stop / 500
+        text = f"tran {step:.4e} {stop:.6e}"
+        if max_step:
+            text += f" 0 {max_step:.4e}"
+        try:
+            result = self.session.run_analysis(text)
+        except NgspiceError as error:
+            return Trial(False, [str(error)], math.nan, "", np.array([]), {})
+        vectors = {}
+        time = np.array([])
+        if result["ok"]:
+            try:
+                time = self.session.vector("time")
+                for key, name in SAVED.items():
+                    vectors[key] = self.session.vector(name)
+            except NgspiceError as error:
+                result["ok"] = False
+                result["errors"].append(str(error))
+        if "ref" in vectors and "det" in vectors:
+            vectors["gate_diff"] = vectors["ref"] - vectors["det"]
+        return Trial(result["ok"], result["errors"], result["temperature"], result["plot"],
+                     time, vectors)
+
+    def print_value(self, expression):
+        """Evaluate an expression in the session, for instance a device parameter."""
+        for line in self.session.command(f"print {expression}"):
+            if "=" in line:
+                return float(line.split("=")[-1])
+        raise NgspiceError(f"no value for {expression}")

@@ -1,0 +1,35 @@
+* RF stage
+.subckt rf_stage rf_in rf_load ib en vdd vss
+
+* amplifier
+xfet rf_load g cg vss rf_fet
+
+* load damping, sets the stage gain and widens the tank against detuning
+xrl vdd rf_load vss sky130_fd_pr__res_high_po w=1.41 l=8.8
+
+* DC block and shunt match capacitor
+xcb rf_in g sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+xcm g vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+* gate bias, one finger of M1 under a one-finger copy of M2
+xb1 mir ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xb2 ib cg mir vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcib ib vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xrg ib g vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+
+* cascode gate, two diodes fed from vdd while enabled
+xpon rc_top en_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrc rc_top cg vss sky130_fd_pr__res_high_po w=0.35 l=100
+xd1 cg cg dmid vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd2 dmid dmid vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xccg cg vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+
+* enable inverter
+xinp en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xinn en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* pull-downs while disabled
+xpdg g en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpdc cg en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+.ends rf_stage
