@@ -20,13 +20,23 @@ vsrc emf 0 dc 0 ac 6.32m
 rsrc emf port 50
 
 .control
-ac lin 301 1.5g 4.5g
+ac lin 601 1.5g 4.5g
 let vgate = mag(v(xrf.g))
 let vload = mag(v(rf_load))
 meas ac gate_25 find vgate at=2.45g
 meas ac load_25 find vload at=2.45g
-meas ac load_max max vload
-meas ac f_peak when vload=load_max
+
+* find the frequency of the largest rf_load swing
+let points = length(vload)
+let index = 0
+let peak = 0
+while index < points
+  if vload[index] > vload[peak]
+    let peak = index
+  end
+  let index = index + 1
+end
+let f_peak = real(frequency[peak])
 let match_gain_db = db(gate_25 / 3.16m)
 let stage_gain_db = db(load_25 / gate_25)
 let total_gain_db = db(load_25 / 3.16m)

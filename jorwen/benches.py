@@ -40,6 +40,8 @@ def figure(name, value):
 def open_die(setting):
     log = (setting["folder"] / "ngspice.log").open("w")
     deck = die_deck([f".include {setting['header']}"], setting["netlist"])
+    if setting["netlist"] is not None and not Path(setting["netlist"]).exists():
+        raise TrimError(f"netlist {setting['netlist']} not found")
     (setting["folder"] / "die.sp").write_text("\n".join(deck) + "\n")
     return NgspiceDie(deck, log=log)
 

@@ -26,7 +26,7 @@ MONITOR_RANGE_UA = (5.0, 20.0)
 
 THR_CODES = 64
 BIAS_CODES = 16
-BIAS_START = 8
+BIAS_START = 10
 
 # trial timing, s
 HOLD_LOW = 2e-6

@@ -3,7 +3,7 @@
 * Trim resistor unit
 * Every segment is built from equal units so that the head resistance keeps the binary ratios.
 .subckt bias_unit a b vss
-xr a b vss sky130_fd_pr__res_high_po w=1.41 l=2.47
+xr a b vss sky130_fd_pr__res_high_po w=1.41 l=1.88
 .ends bias_unit
 
 * Core resistor, 16 fixed units and segments of 1, 2, 4 and 8 units
@@ -47,32 +47,34 @@ xs3u8 c37 vss vss bias_unit
 
 * Segment shorts
 * Wide switches keep Ron near 1 % of one unit, since every closed switch stays in series.
-xm0 a0 b0 a1 vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=2.9 pd=23 ps=23
-xm1 a1 b1 a2 vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=2.9 pd=23 ps=23
-xm2 a2 b2 a3 vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=2.9 pd=23 ps=23
-xm3 a3 b3 vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=2.9 pd=23 ps=23
+xm0 a0 b0 a1 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=4 ad=1.45 as=1.45 pd=10.6 ps=10.6
+xm1 a1 b1 a2 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=4 ad=1.45 as=1.45 pd=10.6 ps=10.6
+xm2 a2 b2 a3 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=4 ad=1.45 as=1.45 pd=10.6 ps=10.6
+xm3 a3 b3 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=4 ad=1.45 as=1.45 pd=10.6 ps=10.6
 .ends bias_trim
 
 * Beta multiplier core
+* Every ratio uses m of one unit device, since the binned models give unequal currents per
+* finger for the same finger width at different nf.
 * pgd is the drain of the pfet diode and pg the mirror gate line. bias_gen joins them, and the loop
 * bench breaks the loop between them.
 .subckt bias_core pgd pg ng b0 b1 b2 b3 vdd vss
-* pfet mirror of 2 um fingers, the unit of every pfet mirror, L 4 for low channel-length modulation
-xmp1 ng pg vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=4 nf=25 ad=7.5 as=7.5 pd=60 ps=60
-xmp2 pgd pgd vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=4 nf=25 ad=7.5 as=7.5 pd=60 ps=60
+* pfet mirror, 0.2 uA units of 2/4 um shared by every pfet mirror, L 4 for low channel-length modulation
+xmp1 ng pg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=25 ad=0.58 as=0.58 pd=4.6 ps=4.6
+xmp2 pgd pgd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=25 ad=0.58 as=0.58 pd=4.6 ps=4.6
 
 * nfet diode, W/L 10 at 5 uA for near weak inversion, L 4 against DIBL
-xmn1 ng ng vss vss sky130_fd_pr__nfet_01v8 w=40 l=4 nf=4 ad=11.6 as=11.6 pd=82 ps=82
+xmn1 ng ng vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 m=4 ad=2.9 as=2.9 pd=21 ps=21
 
 * Ratio 8 nfet, repeated for independent mismatch
-xmn2a pgd ng nr vss sky130_fd_pr__nfet_01v8 w=40 l=4 nf=4 ad=11.6 as=11.6 pd=82 ps=82
-xmn2b pgd ng nr vss sky130_fd_pr__nfet_01v8 w=40 l=4 nf=4 ad=11.6 as=11.6 pd=82 ps=82
-xmn2c pgd ng nr vss sky130_fd_pr__nfet_01v8 w=40 l=4 nf=4 ad=11.6 as=11.6 pd=82 ps=82
-xmn2d pgd ng nr vss sky130_fd_pr__nfet_01v8 w=40 l=4 nf=4 ad=11.6 as=11.6 pd=82 ps=82
-xmn2e pgd ng nr vss sky130_fd_pr__nfet_01v8 w=40 l=4 nf=4 ad=11.6 as=11.6 pd=82 ps=82
-xmn2f pgd ng nr vss sky130_fd_pr__nfet_01v8 w=40 l=4 nf=4 ad=11.6 as=11.6 pd=82 ps=82
-xmn2g pgd ng nr vss sky130_fd_pr__nfet_01v8 w=40 l=4 nf=4 ad=11.6 as=11.6 pd=82 ps=82
-xmn2h pgd ng nr vss sky130_fd_pr__nfet_01v8 w=40 l=4 nf=4 ad=11.6 as=11.6 pd=82 ps=82
+xmn2a pgd ng nr vss sky130_fd_pr__nfet_01v8 w=10 l=4 m=4 ad=2.9 as=2.9 pd=21 ps=21
+xmn2b pgd ng nr vss sky130_fd_pr__nfet_01v8 w=10 l=4 m=4 ad=2.9 as=2.9 pd=21 ps=21
+xmn2c pgd ng nr vss sky130_fd_pr__nfet_01v8 w=10 l=4 m=4 ad=2.9 as=2.9 pd=21 ps=21
+xmn2d pgd ng nr vss sky130_fd_pr__nfet_01v8 w=10 l=4 m=4 ad=2.9 as=2.9 pd=21 ps=21
+xmn2e pgd ng nr vss sky130_fd_pr__nfet_01v8 w=10 l=4 m=4 ad=2.9 as=2.9 pd=21 ps=21
+xmn2f pgd ng nr vss sky130_fd_pr__nfet_01v8 w=10 l=4 m=4 ad=2.9 as=2.9 pd=21 ps=21
+xmn2g pgd ng nr vss sky130_fd_pr__nfet_01v8 w=10 l=4 m=4 ad=2.9 as=2.9 pd=21 ps=21
+xmn2h pgd ng nr vss sky130_fd_pr__nfet_01v8 w=10 l=4 m=4 ad=2.9 as=2.9 pd=21 ps=21
 
 * Trimmed resistor
 xtrim nr b0 b1 b2 b3 vss bias_trim
@@ -90,27 +92,31 @@ xmein enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.6
 xmoffp pg en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
 xmoffn ng enb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
 xmoffs ngs enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
+* Clear the ready comparison too, or its stale high state would assert ready for the first
+* microsecond after en rises.
+xmoffr rs enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
 
 * Start-up
 * The weak pull-up holds st high until the ng copy outgrows it, and st then stays near vss, so
 * the start-up device is off with Vgs near zero once the loop runs.
 xmsue su enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
-xmsu st vss su vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.4 ps=1.4
-xmsd st ng vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 nf=2 ad=5.8 as=5.8 pd=42 ps=42
+xmsu1 su2 vss su vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xmsu2 st vss su2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xmsd st ng vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 m=2 ad=2.9 as=2.9 pd=21 ps=21
 xmsoff st enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
 xmst pg st vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.4 ps=1.4
 
-* Sourced outputs, 0.2 uA a finger
-xmrf ib_rf pg vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=4 nf=50 ad=15 as=15 pd=120 ps=120
-xmcm ib_cm pg vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 nf=5 ad=1.5 as=1.5 pd=12 ps=12
+* Sourced outputs
+xmrf ib_rf pg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=50 ad=0.58 as=0.58 pd=4.6 ps=4.6
+xmcm ib_cm pg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=5 ad=0.58 as=0.58 pd=4.6 ps=4.6
 xmdet ib_det pg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.6 ps=4.6
 
 * Sink mirror, fed 2 uA
 * A separate L 8 nfet in moderate inversion gives the sunk outputs far lower DIBL than the core nfets.
-xmsf ngs pg vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=4 nf=10 ad=3 as=3 pd=24 ps=24
-xmsn ngs ngs vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 nf=2 ad=0.87 as=0.87 pd=6.6 ps=6.6
-xmbb ib_bb ngs vss vss sky130_fd_pr__nfet_01v8 w=20 l=8 nf=10 ad=3 as=3 pd=24 ps=24
-xmcmp ib_cmp ngs vss vss sky130_fd_pr__nfet_01v8 w=10 l=8 nf=5 ad=1.5 as=1.5 pd=12 ps=12
+xmsf ngs pg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=10 ad=0.58 as=0.58 pd=4.6 ps=4.6
+xmsn ngs ngs vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 m=2 ad=0.58 as=0.58 pd=4.6 ps=4.6
+xmbb ib_bb ngs vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 m=10 ad=0.58 as=0.58 pd=4.6 ps=4.6
+xmcmp ib_cmp ngs vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 m=5 ad=0.58 as=0.58 pd=4.6 ps=4.6
 xmdac ib_dac ngs vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.6 ps=4.6
 
 * Monitor enable, test_en and en
@@ -125,15 +131,15 @@ xmtin tm tmb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.6
 xmgn pg tm pm vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
 xmgp pg tmb pm vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
 xmgoff pm tm vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
-xmmon ibias_mon pm vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=4 nf=50 ad=15 as=15 pd=120 ps=120
+xmmon ibias_mon pm vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=50 ad=0.58 as=0.58 pd=4.6 ps=4.6
 
 * Ready detector
 * The replica is eight copy widths on ten times the trimmed resistor, so it sinks less than
 * the 1/8 copy of the diode current only above 80 % of the settled current, at any code.
 xmrc rc ng vss vss sky130_fd_pr__nfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.6 ps=10.6
-xmrp1 rc rc vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=4 nf=3 ad=0.9 as=0.9 pd=7.2 ps=7.2
-xmrp2 rs rc vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=4 nf=3 ad=0.9 as=0.9 pd=7.2 ps=7.2
-xmrr rs ng rr vss sky130_fd_pr__nfet_01v8 w=40 l=4 nf=8 ad=6 as=6 pd=48 ps=48
+xmrp1 rc rc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=3 ad=0.58 as=0.58 pd=4.6 ps=4.6
+xmrp2 rs rc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=3 ad=0.58 as=0.58 pd=4.6 ps=4.6
+xmrr rs ng rr vss sky130_fd_pr__nfet_01v8 w=5 l=4 m=8 ad=1.45 as=1.45 pd=10.6 ps=10.6
 xrtrim rr bias0 bias1 bias2 bias3 vss bias_trim10
 
 * Ready logic
@@ -155,15 +161,15 @@ xmr4n ready rdb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 * Replica resistor, ten times the core resistor at every code
 * Each segment is one long resistor, sized for ten units including its head resistance.
 .subckt bias_trim10 top b0 b1 b2 b3 vss
-xf1 top f1 vss sky130_fd_pr__res_high_po w=1.41 l=146.08
-xf2 f1 f2 vss sky130_fd_pr__res_high_po w=1.41 l=146.08
-xf3 f2 f3 vss sky130_fd_pr__res_high_po w=1.41 l=146.08
-xf4 f3 a0 vss sky130_fd_pr__res_high_po w=1.41 l=146.08
-xs0 a0 a1 vss sky130_fd_pr__res_high_po w=1.41 l=35.61
-xs1 a1 a2 vss sky130_fd_pr__res_high_po w=1.41 l=72.43
-xs2 a2 a3 vss sky130_fd_pr__res_high_po w=1.41 l=146.08
-xs3 a3 c3 vss sky130_fd_pr__res_high_po w=1.41 l=146.08
-xs4 c3 vss vss sky130_fd_pr__res_high_po w=1.41 l=146.08
+xf1 top f1 vss sky130_fd_pr__res_high_po w=1.41 l=123.85
+xf2 f1 f2 vss sky130_fd_pr__res_high_po w=1.41 l=123.85
+xf3 f2 f3 vss sky130_fd_pr__res_high_po w=1.41 l=123.85
+xf4 f3 a0 vss sky130_fd_pr__res_high_po w=1.41 l=123.85
+xs0 a0 a1 vss sky130_fd_pr__res_high_po w=1.41 l=30.06
+xs1 a1 a2 vss sky130_fd_pr__res_high_po w=1.41 l=61.32
+xs2 a2 a3 vss sky130_fd_pr__res_high_po w=1.41 l=123.85
+xs3 a3 c3 vss sky130_fd_pr__res_high_po w=1.41 l=123.85
+xs4 c3 vss vss sky130_fd_pr__res_high_po w=1.41 l=123.85
 xm0 a0 b0 a1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.6 ps=8.6
 xm1 a1 b1 a2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.6 ps=8.6
 xm2 a2 b2 a3 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.6 ps=8.6

@@ -1,12 +1,21 @@
 * thr_dac
 .subckt thr_dac thr0 thr1 thr2 thr3 thr4 thr5 outp outn ib en vdd vss
 
-* unit mirror, 1 uA over 56 fingers of 1/8 gives 17.9 nA a unit
-* the finger count sets the step against the 20 uA tail of the input pair
-xdiode ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=56 l=8 nf=56 ad=8.12 as=8.41 pd=72.24 ps=74.82
+* unit mirror, 1 uA over 58 1/3 fingers of 1/8 gives 17.1 nA a unit
+* The finger count sets the step against the 20 uA tail of the input pair, for 0.195 mV
+* at the baseband input. The third of a finger is three fingers in series.
+xdiode ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=58 l=8 nf=58 ad=8.41 as=8.7 pd=74.82 ps=77.4
+xthird1 third1 ib vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xthird2 third2 ib third1 vdd sky130_fd_pr__pfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xthird3 ib ib third2 vdd sky130_fd_pr__pfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* fixed 1.5 units into outp
+* It moves every rising trip down by 0.75 step, so the rising trips of codes 0 and 63 sit
+* symmetrically about zero once the comparator's half hysteresis is added.
+xfixed outp ib vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=16 nf=3 ad=0.58 as=0.58 pd=5.16 ps=5.16
 xoff ib en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* bit 0, 1 units
+* bit 0, 1 unit
 xinv0p thr0_b thr0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xinv0n thr0_b thr0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xbuf0p thr0_t thr0_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
