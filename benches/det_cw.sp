@@ -7,8 +7,8 @@ iicm vdd ib_cm dc 1u
 xdet rf_load det ref ib_det ib_cm en test_en vdd 0 detector
 
 * baseband pair gates as a load
-cinp ref 0 0.3p
-cinn det 0 0.3p
+cinp ref 0 3.5p
+cinn det 0 3.5p
 
 vdd vdd 0 {vdd}
 ven en_d 0 {vdd}

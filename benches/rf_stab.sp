@@ -9,9 +9,9 @@ ren en_d en 1k
 * gate-bias current, stand-in for the bias generator
 iib vdd ib 10u
 
-* RF stage and the detector's coupling load
+* RF stage, with the detector and wire load that rf_load carries in the macro
 xrf rf_in rf_load ib en vdd 0 rf_stage
-cdet rf_load 0 0.1p
+cdet rf_load 0 30f
 
 * drain bias tee, ideal, so that only the 50 ohm ports load the stage
 lfeed vdd rf_load 1m

@@ -1,48 +1,29 @@
-bias generator start-up after a supply ramp and after en rises
+Start-up after a supply ramp and after en rises, no RF
+.include benches/macro.inc
 
-* Supply ramp over 10 us, en low from 40 to 60 us
+* 10 us supply ramp, en low from 40 to 60 us
 vsup vdd 0 pwl(0 0 10u {vdd})
-ven en_src 0 pwl(0 0 10u {vdd} 40u {vdd} 40.001u 0 60u 0 60.001u {vdd})
-ren en_src en 1k
-rtest vdd test_en 1k
+ven en_drive 0 pwl(0 0 10u {vdd} 40u {vdd} 40.001u 0 60u 0 60.001u {vdd})
+ren en_drive en 1k
+vtest test_drive 0 dc 0
+rtest test_drive test_en 1k
 
-* Mid code 10 through 1 kOhm
-rb0 bias0 0 1k
-rb1 vdd bias1 1k
-rb2 bias2 0 1k
-rb3 vdd bias3 1k
-
-* Monitor held by the tester
-vmon ibias_mon 0 0.9
-
-* Sourced outputs into nfet diodes
-xlrf ib_rf ib_rf 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.6 ps=8.6
-xldet ib_det ib_det 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.4 ps=1.4
-xlcm ib_cm ib_cm 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.6 ps=2.6
-
-* Sunk outputs from pfet diodes
-xlbb ib_bb ib_bb vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=41 ps=41
-xldac ib_dac ib_dac vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6
-xlcmp ib_cmp ib_cmp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=21 ps=21
-
-* Ready into a logic input
-cready ready 0 5f
-
-xbias bias0 bias1 bias2 bias3 ibias_mon ready ib_rf ib_det ib_cm ib_bb ib_dac ib_cmp en test_en vdd 0 bias_gen
+* port at rest
+rport port 0 50
 
 .control
-set num_threads=1
-save i(vmon) v(ready) v(vdd) v(en) i(vsup)
-tran 10n 80u 0 20n
+save i(vmon) v(dout) v(vdd)
 
-* Settling to 2 % of the value just before each disturbance
+* reference settling, seen at ibias_mon in test mode
+alter @vtest[dc] = 1.8
+tran 10n 80u 0 20n
 let iref = i(vmon)
 meas tran final_supply avg i(vmon) from=36u to=39u
 meas tran final_enable avg i(vmon) from=76u to=79u
 let err_supply = abs(iref / final_supply - 1)
 let err_enable = abs(iref / final_enable - 1)
 
-* Find the last point outside the band in each window
+* find the last point outside the 2 % band after each start
 let n = length(time)
 let t_out_supply = 10u
 let t_out_enable = 60u
@@ -65,24 +46,61 @@ while k < n
 end
 let supply_us = (t_out_supply - 10u) * 1e6
 let enable_us = (t_out_enable - 60u) * 1e6
+
+* a reference that never reaches half its nominal 10 uA has not started at all
+if final_supply < 5u
+  let supply_us = 30
+end
+if final_enable < 5u
+  let enable_us = 20
+end
 print supply_us enable_us
 
-* Ready edges, and the reference current when ready rises
-let vhalf = v(vdd)[n - 1] / 2
-meas tran t_ready_supply when v(ready)=vhalf rise=1
-meas tran t_ready_enable when v(ready)=vhalf rise=1 from=60u
-let ready_supply_us = (t_ready_supply - 10u) * 1e6
-let ready_enable_us = (t_ready_enable - 60u) * 1e6
-meas tran i_at_ready_supply find i(vmon) at=t_ready_supply
-meas tran i_at_ready_enable find i(vmon) at=t_ready_enable
-let ready_supply_frac = i_at_ready_supply / final_supply
-let ready_enable_frac = i_at_ready_enable / final_enable
-print ready_supply_us ready_enable_us ready_supply_frac ready_enable_frac
+* dout in normal mode, within 20 us of the supply reaching vdd and of en rising
+* During the ramp itself the logic has no defined levels, so that peak is printed on its own.
+* The detector pair is mismatched by 5 mV either way, and then every pin is low.
+alter @vtest[dc] = 0
+let md = @m.xdut.xdet.xpair.xmd.msky130_fd_pr__nfet_01v8_lvt[delvto]
+let md_high = md + 5m
+let md_low = md - 5m
+set md_low = "$&md_low"
+alter @m.xdut.xdet.xpair.xmd.msky130_fd_pr__nfet_01v8_lvt[delvto] = md_high
+tran 10n 80u 0 20n
+meas tran peak_high max v(dout) from=10u to=30u
+meas tran ramp_high max v(dout) from=0 to=10u
+meas tran peak_high_enable max v(dout) from=60u to=80u
+set peaks = ( "$&peak_high" "$&peak_high_enable" )
+set ramps = ( "$&ramp_high" )
+alter @m.xdut.xdet.xpair.xmd.msky130_fd_pr__nfet_01v8_lvt[delvto] = $md_low
+tran 10n 80u 0 20n
+meas tran peak_low max v(dout) from=10u to=30u
+meas tran ramp_low max v(dout) from=0 to=10u
+meas tran peak_low_enable max v(dout) from=60u to=80u
+set peaks = ( $peaks "$&peak_low" "$&peak_low_enable" )
+set ramps = ( $ramps "$&ramp_low" )
+alterparam code_on = 0
+reset
+tran 10n 80u 0 20n
+meas tran peak_zero max v(dout) from=10u to=30u
+meas tran ramp_zero max v(dout) from=0 to=10u
+meas tran peak_zero_enable max v(dout) from=60u to=80u
+set peaks = ( $peaks "$&peak_zero" "$&peak_zero_enable" )
+set ramps = ( $ramps "$&ramp_zero" )
 
-* Off state while en is low
-meas tran ready_off_max max v(ready) from=41u to=60u
-meas tran idd_off avg i(vsup) from=55u to=59u
-let idd_off_na = abs(idd_off) * 1e9
-print ready_off_max idd_off_na
+* take the highest of each kind
+let dout_peak_v = 0
+foreach peak $peaks
+  if $peak > dout_peak_v
+    let dout_peak_v = $peak
+  end
+end
+let dout_ramp_peak_v = 0
+foreach peak $ramps
+  if $peak > dout_ramp_peak_v
+    let dout_ramp_peak_v = $peak
+  end
+end
+echo "dout peaks: $peaks"
+print dout_peak_v dout_ramp_peak_v
 .endc
 .end

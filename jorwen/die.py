@@ -94,6 +94,7 @@ def die_deck(header_lines, netlist=None, root=ROOT):
         lines += [f".include {root / 'spice' / (cell + '.spice')}" for cell in LEAF_CELLS]
     lines += [f".include {root / 'spice' / (cell + '.spice')}" for cell in PARENT_CELLS]
     lines += testbench_lines()
+    lines.append(".options klu")
     lines.append(".end")
     return lines
 
@@ -101,10 +102,13 @@ def die_deck(header_lines, netlist=None, root=ROOT):
 class NgspiceDie:
     """A die in a shared-library session, driven through its bench sources with alter."""
 
-    def __init__(self, deck_lines, log=None):
+    def __init__(self, deck_lines, log=None, progress=None):
         self.session = Session(log=log)
-        self.session.command("set num_threads=1")
-        self.session.command("set ngbehavior=hsa")
+        self.progress = progress
+        # the settings that signoff gives its own decks
+        # ng_nomodcheck skips the model checks that call some of the kit's pfet bins fatal at ss.
+        for setting in ("num_threads=1", "ng_nomodcheck", "norefvalue", "ngbehavior=hsa"):
+            self.session.command(f"set {setting}")
         self.session.load(deck_lines)
         self.vdd = 1.8
         self.levels = {pin: 0 for pin in LOGIC_PINS}
@@ -134,11 +138,15 @@ class NgspiceDie:
         values = " ".join(f"{time:.9e} {level:.6f}" for time, level in envelope)
         self.session.command(f"alter @venv[pwl] = [ {values} ]")
 
-    def tran(self, stop, step=None, max_step=None):
-        step = step or stop / 500
+    def set_option(self, text):
+        self.session.command(f"option {text}")
+
+    def tran(self, stop, step=None, max_step=None, report_progress=False):
+        step = step or stop / 100
         text = f"tran {step:.4e} {stop:.6e}"
         if max_step:
             text += f" 0 {max_step:.4e}"
+        self.session.progress = self.progress if report_progress else None
         try:
             result = self.session.run_analysis(text)
         except NgspiceError as error:

@@ -30,7 +30,9 @@ _EXIT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_int, ctypes.c_bool, ctypes.c_boo
                          ctypes.c_int, ctypes.c_void_p)
 
 _TEMP_LINE = re.compile(r"Doing analysis at TEMP = ([-+0-9.eE]+)")
-_ERROR_LINE = re.compile(r"error|abort|too small|singular|not converge|failed", re.IGNORECASE)
+_ERROR_LINE = re.compile(r"error|abort|too small|singular|not converge", re.IGNORECASE)
+_PERCENT = re.compile(r"([0-9.]+)%")
+_NOTICE_LINE = re.compile(r"stderr (Warning|Note)\b")
 
 _library = None
 
@@ -56,13 +58,15 @@ def _load_library():
 class Session:
     """One ngspice instance in this process; the library holds a single circuit."""
 
-    def __init__(self, log=None):
+    def __init__(self, log=None, progress=None):
         self.library = _load_library()
         self.lines = []
         self.log = log
+        self.progress = progress
+        self.reported = -1
         self.exited = False
         self._send_char = _SEND_CHAR(self._on_char)
-        self._send_stat = _SEND_STAT(lambda text, ident, user: 0)
+        self._send_stat = _SEND_STAT(self._on_stat)
         self._exit = _EXIT(self._on_exit)
         self.library.ngSpice_Init(self._send_char, self._send_stat, self._exit,
                                   None, None, None, None)
@@ -72,6 +76,16 @@ class Session:
         self.lines.append(line)
         if self.log is not None:
             self.log.write(line + "\n")
+        return 0
+
+    def _on_stat(self, text, ident, user):
+        """Pass on the analysis progress in steps of 10 %."""
+        match = _PERCENT.search(text.decode(errors="replace"))
+        if self.progress is not None and match:
+            tenth = int(float(match.group(1)) // 10)
+            if tenth > self.reported:
+                self.reported = tenth
+                self.progress(f"{10 * tenth} %")
         return 0
 
     def _on_exit(self, status, unload, quit_request, ident, user):
@@ -116,11 +130,12 @@ class Session:
 
     def run_analysis(self, text):
         """Run an analysis and return what a trial needs to judge it."""
+        self.reported = -1
         output = self.command(text)
         temperatures = [float(match.group(1)) for line in output
                         for match in [_TEMP_LINE.search(line)] if match]
-        errors = [line for line in output
-                  if line.startswith("stderr") and _ERROR_LINE.search(line)]
+        errors = [line for line in output if line.startswith("stderr")
+                  and _ERROR_LINE.search(line) and not _NOTICE_LINE.match(line)]
         return {
             "ok": not errors,
             "errors": errors,

@@ -134,9 +134,10 @@ xmgoff pm tm vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 p
 xmmon ibias_mon pm vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=50 ad=0.58 as=0.58 pd=4.6 ps=4.6
 
 * Ready detector
-* The replica is eight copy widths on ten times the trimmed resistor, so it sinks less than
-* the 1/8 copy of the diode current only above 80 % of the settled current, at any code.
-xmrc rc ng vss vss sky130_fd_pr__nfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.6 ps=10.6
+* The replica is 40 um on ten times the trimmed resistor, so it sinks less than the 3/16 copy
+* of the diode current above about half the settled current, at any code. At the settled
+* current the copy is 1.7 times the replica, which leaves room for mismatch at ss.
+xmrc rc ng vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=4 ad=2.18 as=2.18 pd=15.6 ps=15.6
 xmrp1 rc rc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=3 ad=0.58 as=0.58 pd=4.6 ps=4.6
 xmrp2 rs rc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=3 ad=0.58 as=0.58 pd=4.6 ps=4.6
 xmrr rs ng rr vss sky130_fd_pr__nfet_01v8 w=5 l=4 m=8 ad=1.45 as=1.45 pd=10.6 ps=10.6

@@ -4,26 +4,26 @@
 * detector and replica, gates on the ib_det line
 xpair d_rf d_ref det ref ib_det vss det_pair
 
-* gate-bias diode, a copy of MD, so the channel at zero drain bias is U_T / I(ib_det)
+* gate-bias diode, half of MD
+* At zero drain bias the channel of MD is then U_T / (2 I(ib_det)), about 65 kOhm, which with the
+* 3.5 pF of the baseband pair's gates keeps the decay near 0.25 us.
 xmb ib_det ib_det ib_cm vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * gate line decoupling keeps the carrier off the detector gate
 xcg ib_det vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
-* RF coupling, 100 fF against a few fF on d_rf passes about 95 % of the tank swing
-xcc rf_load d_rf sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+* RF coupling, 200 fF against about 10 fF on d_rf passes about 95 % of the tank swing
+xcc rf_load d_rf sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * replica coupling to vdd matches the load seen by d_ref
-xccr vdd d_ref sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-* drain return to v_cm, 20 kOhm adds about 15 % to the channel in the decay path
-xrd ib_cm d_rf vss sky130_fd_pr__res_high_po w=0.35 l=21
-xrdr ib_cm d_ref vss sky130_fd_pr__res_high_po w=0.35 l=21
+xccr vdd d_ref sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* drain return to v_cm, 10 kOhm is far above the 325 ohm of Cc and adds 15 % to the decay
+xrd ib_cm d_rf vss sky130_fd_pr__res_high_po w=0.35 l=10.5
+xrdr ib_cm d_ref vss sky130_fd_pr__res_high_po w=0.35 l=10.5
 
-* hold capacitors, 1 pF with the channel gives a decay near 0.2 us
-xch det vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xchr ref vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* The baseband pair's gates hold det and ref, so there is no hold capacitor of its own.
 
 * v_cm generator
 * The ib_cm pin is the v_cm node: a weak-inversion diode carries ib_cm and the gate-bias current.
-xmcm ib_cm ib_cm vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmcm ib_cm ib_cm vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * v_cm decoupling against the detector's charging current
 xccm ib_cm vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 

@@ -5,7 +5,7 @@
 xfet rf_load g cg vss rf_fet
 
 * load damping, sets the stage gain and widens the tank against detuning
-xrl vdd rf_load vss sky130_fd_pr__res_high_po w=1.41 l=8.8
+xrl vdd rf_load vss sky130_fd_pr__res_high_po w=1.41 l=13.2
 
 * DC block and shunt match capacitor
 xcb rf_in g sky130_fd_pr__cap_mim_m3_1 w=38 l=38

@@ -4,7 +4,7 @@
 * unit mirror, 1 uA over 58 1/3 fingers of 1/8 gives 17.1 nA a unit
 * The finger count sets the step against the 20 uA tail of the input pair, for 0.195 mV
 * at the baseband input. The third of a finger is three fingers in series.
-xdiode ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=58 l=8 nf=58 ad=8.41 as=8.7 pd=74.82 ps=77.4
+xdiode ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 nf=1 m=58 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xthird1 third1 ib vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xthird2 third2 ib third1 vdd sky130_fd_pr__pfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xthird3 ib ib third2 vdd sky130_fd_pr__pfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -12,7 +12,7 @@ xthird3 ib ib third2 vdd sky130_fd_pr__pfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd
 * fixed 1.5 units into outp
 * It moves every rising trip down by 0.75 step, so the rising trips of codes 0 and 63 sit
 * symmetrically about zero once the comparator's half hysteresis is added.
-xfixed outp ib vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=16 nf=3 ad=0.58 as=0.58 pd=5.16 ps=5.16
+xfixed outp ib vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=16 nf=1 m=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xoff ib en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * bit 0, 1 unit
@@ -29,7 +29,7 @@ xinv1p thr1_b thr1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.
 xinv1n thr1_b thr1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xbuf1p thr1_t thr1_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbuf1n thr1_t thr1_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xunit1 source1 ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+xunit1 source1 ib vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 nf=1 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsteerp1 outp thr1_b source1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsteern1 outn thr1_t source1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -38,7 +38,7 @@ xinv2p thr2_b thr2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.
 xinv2n thr2_b thr2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xbuf2p thr2_t thr2_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbuf2n thr2_t thr2_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xunit2 source2 ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74
+xunit2 source2 ib vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 nf=1 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsteerp2 outp thr2_b source2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsteern2 outn thr2_t source2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -47,7 +47,7 @@ xinv3p thr3_b thr3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.
 xinv3n thr3_b thr3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xbuf3p thr3_t thr3_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbuf3n thr3_t thr3_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xunit3 source3 ib vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 nf=8 ad=1.16 as=1.45 pd=10.32 ps=12.9
+xunit3 source3 ib vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 nf=1 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsteerp3 outp thr3_b source3 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsteern3 outn thr3_t source3 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -56,7 +56,7 @@ xinv4p thr4_b thr4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.
 xinv4n thr4_b thr4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xbuf4p thr4_t thr4_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbuf4n thr4_t thr4_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xunit4 source4 ib vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=8 nf=16 ad=2.32 as=2.61 pd=20.64 ps=23.22
+xunit4 source4 ib vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 nf=1 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsteerp4 outp thr4_b source4 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsteern4 outn thr4_t source4 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -65,7 +65,7 @@ xinv5p thr5_b thr5 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.
 xinv5n thr5_b thr5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xbuf5p thr5_t thr5_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbuf5n thr5_t thr5_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xunit5 source5 ib vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=8 nf=32 ad=4.64 as=4.93 pd=41.28 ps=43.86
+xunit5 source5 ib vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 nf=1 m=32 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsteerp5 outp thr5_b source5 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsteern5 outn thr5_t source5 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

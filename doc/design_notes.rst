@@ -1,0 +1,113 @@
+Design notes
+============
+
+Each entry is a failure met while building the first cut, with its cause and the fix.
+
+RF stage
+--------
+
+Bias copy did not track M1 over corners
+   A single nf=25 device for M1 ran 291 uA at ss and 254 uA at ff against its one-finger bias
+   copy, because the kit shifts the threshold by an amount that depends on the instance width.
+   M1 and M2 are now one-finger devices counted with m, so every finger has the copy's width.
+
+DIBL mismatch between M1 and its copy
+   With 25 fingers the stage drew 264 uA at tt, because the copy of M2 runs at a Vds of about
+   0.2 V while M2 runs at about 1.2 V. The bias now uses a copy of M2 under the copy of M1
+   (a wide-swing mirror) and 24 fingers.
+
+Rg did not set the match
+   Without decoupling, the 6.7 kOhm of the bias diode sat in series with Rg. A 25 x 25 um MIM
+   now decouples the ib node.
+
+Cascode gate in triode
+   The first diode stack put cg at 1.57 V and the bias copy of M2 in triode. The diodes were
+   resized for 1.38 to 1.45 V.
+
+Load tank detuned by the real detector
+   The block benches loaded rf_load with 0.1 pF, but the detector's 200 fF coupling capacitor
+   in series with d_rf presents only about 10 fF. In the macro the tank peaked at 2.82 GHz and
+   gave 18 dB. Ld was raised from 15.8 to 21.3 nH and the damping resistor from 2.2 to 3.3 kOhm,
+   which gives 23.5 dB from the matched port voltage to rf_load at tt with mu_min 1.03.
+
+S-parameter bench
+   ngspice's sp analysis stops with "Only one RF Port is found", so s11 has a second port on its
+   own 50 ohm load. Vectors made from the transient before sp are lost once sp runs, so lna_ua is
+   printed before it.
+
+Detector
+--------
+
+Decay too slow with the real baseband pair
+   The first cut had a 1 pF hold capacitor on det and ref, but the 960 um baseband pair adds
+   about 3.5 pF, and the decay came to about 0.65 us against the 0.4 us budget. The hold
+   capacitors were removed, MD and MR were made twice the gate-bias diode's width, and Rd was
+   cut to 10 kOhm. The decay is now about 0.25 us at tt.
+
+Gate-bias current went nowhere
+   The first netlist tied the gate-bias diode's drain to an internal gate net, not to the
+   ib_det pin, so the detector gate sat at 0.16 V. The gate line is now the ib_det node.
+
+Baseband path
+-------------
+
+Headroom at ss_cold
+   The input pair at L = 1 um needed a Vsg of 0.98 V at ss_cold, so a v_cm of 0.75 V did not fit
+   at 1.7 V. The pair is now L = 0.5 um, W = 960 um, with its well tied to the tail.
+
+Hysteresis from the cross-coupled ratio
+   A cross-coupled ratio gives a hysteresis at the baseband input that scales as U_T squared
+   over the load resistor, which by hand spreads by more than 2x over the corners. A 28 nA sink
+   steered by dout between the comparator's load nodes now sets it at 2 I / g_m of the input
+   pair, 0.29 to 0.37 mV at every corner.
+
+Step against range
+   The first DAC had a 0.208 mV step at ss_hot and its trip points sat 0.14 mV off centre.
+   A fixed 1.5 units into outp and a 58 1/3-finger unit mirror now give 0.192 to 0.199 mV.
+
+Hold time too short for a mismatched detector
+   With an 8 us hold after ready, a detector pair mismatched by -5 mV gave dout at 1.9 V after
+   the supply ramp at tt, ss_cold and ff_hot: ref - det reached 134 mV while the gate line and
+   v_cm were still charging. The hold current was halved, for about 16 us, and the startup
+   bench now runs the pair shifted both ways.
+
+Kit model checks
+   BSIM4 calls the pfet bin used by 1 x 8 um units fatal at ss (Pclm below zero) when model
+   checks are on, and some devices with nf above 1 fail the same way or give unequal current
+   per finger. Ratios are counted with m on unit devices, and the trim session sets
+   ng_nomodcheck as signoff does for its own decks.
+
+Bias generator
+--------------
+
+Start-up stayed on
+   A 0.42/20 pull-up beat a 5/4 sense device, so the start-up node sat at 0.76 V and added 13 %
+   to the reference. The sense device is now 20/4 and the pull-up two 0.42/8 pfets in series.
+
+False ready after en rises
+   The comparison node kept its high state through en low, so ready rose at en with no current.
+   The node is now pulled down while en is low.
+
+Bench results lost between analyses
+   Every op or tran in a control block makes a new plot and hides the vectors of the last one.
+   Results that must survive are kept in the const plot or in shell variables.
+
+Production trim and benches
+---------------------------
+
+Model check warnings read as failures
+   The trim first treated ngspice's "Dynamic gmin stepping failed" as a failed trial, although
+   ngspice then converges by true gmin stepping. Only errors, aborts and timestep failures now
+   fail a trial, and warnings and notes do not.
+
+Chain bench far over its time budget
+   With a fixed step of a twelfth of a carrier cycle the chain needs about 2.3 million points,
+   and at about 1.1 ms a point for the roughly 190 transistors this is about 40 minutes. The
+   chain now lets the truncation error (trtol 3) set the step, which takes about 10 points a
+   cycle while the carrier is on and almost none while it is off, and KLU. On a 1.3 us carrier
+   burst at tt this gave the detected amplitude within 2 % of the fixed twelfth-cycle step, and
+   that step was within 4 % of a 24th-cycle step.
+
+ngspice files in the project root
+   The shared-library session wrote bsim4v5.out into the working folder. The command benches
+   now change to their run folder first.

@@ -1,0 +1,106 @@
+Design review
+=============
+
+The plan was reviewed before design work by reading and hand calculation, and a
+second reading of the plan added three cases (S1 to S3). Each row gives the failing
+case, its severity, the fix built into the design and what covers it. "Pending" means
+the covering test does not exist yet or has not been run, and the reason is given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The 50 ohm port and Lm pull the RF gate bias to ground, so M1 is off and every 1 is lost.
+     - High
+     - Series MIM capacitor Cb on the core between rf_in and the gate, part of the match.
+     - ``chain`` and ``s11`` print ``lna_ua`` with the port attached (250.9 uA at tt in ``s11``,
+       design value 250 uA).
+   * - R2
+     - A slow detector decay and a 300 kHz pole stretch each run of 1s, so the lone 0 after four
+       1s is read as 1.
+     - High
+     - Detector channel at U_T over twice the 0.2 uA gate-bias current (decay near 0.25 us),
+       baseband pole 0.7 to 1.1 MHz, samples at the bit centre plus the mean of the two
+       latencies, pattern 1111 0111 1000 0100.
+     - ``chain`` prints ``rise_us`` and ``fall_us``. The make target for -30, -20 and -10 dBm
+       is pending (not built yet).
+   * - R3
+     - A plain common-source stage is not unconditionally stable to 10 GHz at the gain budget.
+     - High
+     - Common-gate cascode M2 with its gate decoupled on the core, and an on-core damping
+       resistor on rf_load.
+     - ``rf_stab`` at every corner on the schematic; extracted runs are pending (no layout yet).
+   * - R4
+     - The bias trim changes the baseband gain and so moves the comparator's share of the
+       threshold after the threshold code was found.
+     - Medium
+     - The threshold search is repeated with the bias code held, then verified. DAC step
+       0.19 to 0.20 mV.
+     - ``threshold`` prints the trip before and after the bias trim; unit test
+       ``offset_follows_bias`` ends within one step.
+   * - R5
+     - The bit error rate had no margin and ignored the residue of the preceding bits.
+     - Medium
+     - Target 2.5 mV, hysteresis 0.2 to 0.4 mV at every corner (0.29 to 0.37 mV in ``cmp_dc``),
+       noise stated at 70 C.
+     - Pending: the model and its bench are not built yet. ``chain`` prints ``eye_margin_mv``.
+   * - R6
+     - A reset re-reads the header's temperature, so a trim meant for 27 C runs at the row's
+       temperature.
+     - Medium
+     - Code pins are bench sources changed with alter, with no reset. The trim and the check at
+       the row's temperature run in one session, and every trial checks the logged temperature.
+     - Unit tests ``wrong_temperature`` and ``trim_runs_at_27_whatever_the_deck_says``; the
+       ``threshold`` runs at 0, 27 and 70 C find the same codes for each seed at tt.
+   * - R7
+     - An aborted or stale trial, dout at mid-rail or a NaN current is read as valid.
+     - Medium
+     - A trial counts only with no simulator error, the trim temperature, a new plot and a full
+       time vector; dout is 0 below 10 % and 1 above 90 % of vdd; the current must be finite
+       and in range; a failed die gets no table.
+     - Unit tests ``stale_plot``, ``dout_mid_rail``, ``nan_current``, ``aborted_analysis``,
+       ``short_time_vector``, ``missing_dout`` and ``verified_error_0.6mV``.
+   * - R8
+     - dout is undefined while the bias starts and is high with low code pins.
+     - Medium
+     - Code 0 gives the highest threshold, and dout is held low until ready and a hold time
+       after it.
+     - ``startup`` prints ``dout_peak_v`` with the nominal codes, with the detector pair shifted
+       by 5 mV either way and with every pin low; the project's row holds it under 0.17 V.
+   * - R9
+     - The simulation budget was set on the schematic and ignored the extracted devices.
+     - Medium
+     - The chain lets the truncation error set the step, so the carrier-off bits cost little.
+     - ``chain`` prints ``chain_seconds``. The 10 minute budget is not met on the schematic
+       (see the README's results); the faults are aimed at the short ``startup`` bench.
+   * - R10
+     - A strong input drives the detector to the negative peak and needs about 5 us to recover.
+     - Noted
+     - The cascode protects M1.
+     - Pending: the make target of R2 is not built yet.
+   * - S1
+     - In test mode the detectors draw current through the test switches, so the trim cancels
+       an error that is gone in normal mode.
+     - Medium
+     - test_en pulls the detector gate line to vss, so MD and MR are off and load no test input.
+       The trim reads the trip point at the baseband pair's gates.
+     - ``threshold`` and the trim measure ``ref - det`` at the pair's gates.
+   * - S2
+     - dout is released before a mismatched detector pair has settled, and wakes the host.
+     - Medium
+     - The comparator holds dout low for about 16 us after ready.
+     - ``startup`` with the detector pair shifted by +5 and -5 mV. With the first hold of 8 us
+       the -5 mV case gave dout at 1.9 V after the supply ramp at tt.
+   * - S3
+     - Each bench trimmed at the supply where it measured, so supply drift after trim was
+       never tested.
+     - Medium
+     - Every bench trims at 1.8 V and 27 C, holds the codes, and then sets the corner's supply
+       and temperature.
+     - ``chain``, ``threshold`` and ``bias`` (``move_to_corner`` in ``jorwen/benches.py``).

@@ -1,0 +1,94 @@
+# Jorwen
+
+Jorwen is a 2.45 GHz on-off-keyed wake-up receiver macro for SKY130. A sensor-node
+microcontroller sleeps until Jorwen recovers a neighbour's 250 kb/s call at -40 dBm from a
+50 Ω port, within 900 µW from a 1.7 to 1.9 V supply over 0 to 70 °C. Its detector is a cold
+FET: the carrier drives the drain of an nfet_01v8_lvt that has no drain bias, with its gate
+held near threshold at nanoamps, and a matched replica sets the reference. A production
+procedure in Python trims the comparator threshold and the bias current through pins.
+
+```
+ port ─ Lm ─ rf_in ─ Cb ─ M1/M2 cascode ─ rf_load ─ Ld ─ vdd          (Lm, Ld off-core, Q 8)
+                                            │ Cc
+                                  v_cm ─ Rd ─ MD ─ det ─┐
+                                  v_cm ─ Rd ─ MR ─ ref ─┤  test_p, test_n (test mode)
+                                                        ▼
+                                      bb_amp (pfet pair, poly loads, pole)
+                                                        │ outp, outn ◄── thr_dac (thr0..thr5)
+                                           comparator (hysteresis, hold) ─► dout
+            bias_gen (beta multiplier, start-up, bias0..bias3, ready) feeds every block
+```
+
+The blocks, their pins and bias currents are described in [doc/blocks.rst](doc/blocks.rst).
+Every block is one SPICE subcircuit in `spice/`, on the kit's devices only.
+
+## Results
+
+Every figure below comes from the schematic, with junction areas and estimated wire loads;
+no layout has been drawn yet. Each names the `signoff sim` run that made it. The limits are
+the specification's.
+
+| Figure | tt | ss_cold | ss_hot | ff_hot | Limit | Run |
+|---|---|---|---|---|---|---|
+RESULTS_TABLE
+
+Rows that are not met or not built yet are listed in `signoff/pending`.
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | 1.7 to 1.9 V and ground |
+| rf_in | analog input | RF input from the off-core L-match, DC-blocked on the core |
+| rf_load | analog | cascode drain of the RF stage, to the off-core load coil |
+| en | digital input | 1 turns the receiver on; 0 turns every block off and holds dout low |
+| test_en | digital input | 1 connects the baseband inputs to test_p and test_n, turns the detectors off and enables ibias_mon |
+| test_p, test_n | analog input | DC test input, driven by the tester about the nominal v_cm of 0.55 V |
+| thr0 to thr5 | digital input | threshold code, thr5 most significant; a higher code gives a lower threshold |
+| bias0 to bias3 | digital input | bias trim code, bias3 most significant; a higher code gives more current |
+| ibias_mon | analog output | 10 µA copy of the reference current in test mode, into a pin held at 0.9 V |
+| dout | digital output | recovered data, high while the carrier is on |
+
+After en rises or the supply ramps, dout is held low until the bias generator reports its
+current settled and for about 16 µs after that, while the detector and baseband settle.
+
+## Production trim
+
+The trim runs at 27 °C and 1.8 V, in one shared-library ngspice session for each die. Code pins
+are bench sources changed with `alter`, so the die keeps its mismatch between trials.
+
+1. With no RF and test_en high, the tester drives the 2.5 mV target across the test pins and
+   finds the threshold code by bisection. Each trial starts 2 mV below the target and ramps up.
+2. The tester holds ibias_mon at 0.9 V and keeps the bias code nearest 10.0 µA.
+3. The threshold search is repeated with the bias code held.
+4. The trimmed threshold (at the baseband pair's gates) and current are measured, and a trim
+   table `trim_table.csv` is written with the codes, the measured values and the status.
+
+A trial counts only when ngspice reports no error, the analysis ran at 27 °C, a new plot was
+made and its time vector reaches the stop time. dout reads 0 below 10 % of vdd and 1 above
+90 %. A die whose verified threshold is more than 0.5 mV or whose current is more than 5 % off
+target fails, and gets no table.
+
+    python3 -m jorwen.trim --corner tt --out build/trim
+
+## Using the repository
+
+You need the `signoff` command, the project's sign-off tool, on the PATH, with ngspice 45 and
+its shared library, and the SKY130 kit under `$PDK_ROOT`. Only a last line of
+`SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that everything that
+failed is on the pending list.
+
+| Command | What it does |
+|---|---|
+| `make demo` | installs the Python packages, trims one die and runs the chain at typical, and prints the codes and the recovered bits (about 25 minutes) |
+| `make test` | what CI runs: the unit tests, then `signoff run` on each configuration in `signoff/`, then `signoff/pending` |
+| `signoff sim signoff/jorwen.toml BENCH --corner tt` | one bench at one corner while designing |
+
+The benches are in `benches/`. Plain decks (`s11`, `rf_stab`, `startup`, `bias_loop` and the
+block benches) instantiate the macro from `benches/macro.inc`. The command benches `chain`,
+`threshold` and `bias` are `python3 -m jorwen.benches NAME`; each trims its die first, then
+holds the codes and moves to the corner's supply and temperature.
+
+Further documents: [doc/design_review.rst](doc/design_review.rst) (the review of the plan and
+what covers each case) and [doc/design_notes.rst](doc/design_notes.rst) (failures met while
+building and their fixes).
