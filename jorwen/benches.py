@@ -94,12 +94,18 @@ def threshold(setting):
     figure("error_mv", abs(trip - TARGET_MV))
 
 
-def bias(setting):
+def trimmed_die(setting):
+    """Trim a die at 27 C and 1.8 V, write its table, then move it to the row's corner."""
     die = open_die(setting)
     tester = Tester(die, report=report)
     result = tester.trim(die_name(setting))
     write_table(setting["folder"] / "trim_table.csv", [result])
     move_to_corner(die, tester, setting)
+    return die, tester, result
+
+
+def bias(setting):
+    die, tester, result = trimmed_die(setting)
     current = tester.current_trial()
     figure("bias_code", result.bias_code)
     figure("current_ua", current)
@@ -108,11 +114,7 @@ def bias(setting):
 
 def chain(setting):
     started = clock.time()
-    die = open_die(setting)
-    tester = Tester(die, report=report)
-    result = tester.trim(die_name(setting))
-    write_table(setting["folder"] / "trim_table.csv", [result])
-    move_to_corner(die, tester, setting)
+    die, tester, result = trimmed_die(setting)
     rising = tester.measure_rising_trip()
     falling = tester.measure_falling_trip(rising)
     report(f"trip points at the corner: rising {rising:.3f} mV, falling {falling:.3f} mV")
@@ -163,19 +165,23 @@ def chain(setting):
 BENCHES = {"chain": chain, "threshold": threshold, "bias": bias}
 
 
+def run(name, setting):
+    """Run one bench in its folder; a failed simulation or trim gives a non-zero status."""
+    os.chdir(setting["folder"])
+    try:
+        BENCHES[name](setting)
+    except TrimError as error:
+        print(f"{name}: FAILED: {error}", flush=True)
+        return 1
+    return 0
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) != 1 or argv[0] not in BENCHES:
         print(f"usage: python3 -m jorwen.benches {{{','.join(BENCHES)}}}", file=sys.stderr)
         return 2
-    setting = environment()
-    os.chdir(setting["folder"])
-    try:
-        BENCHES[argv[0]](setting)
-    except TrimError as error:
-        print(f"{argv[0]}: FAILED: {error}", flush=True)
-        return 1
-    return 0
+    return run(argv[0], environment())
 
 
 if __name__ == "__main__":
