@@ -47,9 +47,9 @@ The threshold and bias rows run at tt, ss_cold and ff_hot only, as the locked ro
 | startup_enable: `startup.enable_us` (µs) | 1.21 | 1.50 | 1.06 | 1.00 | at most 10 | `startup` |
 | startup_dout: `startup.dout_peak_v` (V) | 2e-5 | 1e-5 | 1e-5 | 5e-5 | under 0.17 (own row) | `startup` |
 | `startup.dout_ramp_peak_v` (V, during the ramp) | 0.051 | 0.004 | 0.034 | 0.291 | recorded | `startup` |
-| threshold_trimmed: `threshold.error_mv` at 27 °C, worst of 20 | 0.17 | 0.27 | | 0.29 | at most 0.5 | `threshold` |
-| threshold_temperature: `threshold.error_mv` at 0 and 70 °C, worst of 40 | 0.22 | 0.48 | | 0.38 | at most 1.0 | `threshold` |
-| threshold_untrimmed: `threshold.untrimmed_mv`, worst of 20 | 1.03 | 1.00 | | 1.00 | recorded | `threshold` |
+| threshold_trimmed: `threshold.error_mv` at 27 °C, worst of 20 | 0.28 | 0.27 | | 0.29 | at most 0.5 | `threshold` |
+| threshold_temperature: `threshold.error_mv` at 0 and 70 °C, worst of 40 | 0.37 | 0.48 | | 0.38 | at most 1.0 | `threshold` |
+| threshold_untrimmed: `threshold.untrimmed_mv`, worst of 20 | 0.96 | 1.00 | | 1.00 | recorded | `threshold` |
 | bias_trimmed: `bias.error_pct` (%) | 0.13 | 2.66 | | 1.80 | at most 5 | `bias` |
 
 Rows that are not met or not built yet are listed in `signoff/pending`.
