@@ -28,8 +28,9 @@ the covering test does not exist yet or has not been run, and the reason is give
      - Detector channel at U_T over twice the 0.2 uA gate-bias current (decay near 0.25 us),
        baseband pole 0.7 to 1.1 MHz, samples at the bit centre plus the mean of the two
        latencies, pattern 1111 0111 1000 0100.
-     - ``chain`` prints ``rise_us`` and ``fall_us``. The make target for -30, -20 and -10 dBm
-       is pending (not built yet).
+     - ``chain`` prints ``rise_us`` and ``fall_us`` (fall 0.58 to 0.80 us over the corners);
+       ``det_cw`` gives a decay of 0.30 us at ss_cold and 0.34 us at ff_hot. The make target
+       for -30, -20 and -10 dBm is pending (not built yet).
    * - R3
      - A plain common-source stage is not unconditionally stable to 10 GHz at the gain budget.
      - High
@@ -77,7 +78,7 @@ the covering test does not exist yet or has not been run, and the reason is give
      - The simulation budget was set on the schematic and ignored the extracted devices.
      - Medium
      - The chain lets the truncation error set the step, so the carrier-off bits cost little.
-     - ``chain`` prints ``chain_seconds``: 1473 s at tt on the schematic, so the 10 minute
+     - ``chain`` prints ``chain_seconds``: 1386 s at tt on the schematic, so the 10 minute
        budget is not met and stays on the pending list. The fault is aimed at the short
        ``startup`` bench.
    * - R10
