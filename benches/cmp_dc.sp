@@ -134,31 +134,32 @@ alterparam bit5=0
 alterparam vstart = $&vlow
 alterparam vturn = $&vhigh
 alterparam vend = $&vhigh
-alterparam tstart = 15u
-alterparam tturn = 15.001u
-alterparam tend = 20u
+* the step comes after the 16 us hold that follows ready
+alterparam tstart = 25u
+alterparam tturn = 25.001u
+alterparam tend = 30u
 reset
-tran 10n 20u 0 10n
+tran 10n 30u 0 10n
 echo "stepped code 31"
 meas tran t_out when v(dout)=$vm rise=1
-let latency_us = (t_out - 15u)*1e6
+let latency_us = (t_out - 25u)*1e6
 print latency_us
 
 * hold after ready rises, and again after a 0.5 us drop of ready
 alterparam vstart = 3m
 alterparam vturn = 3m
 alterparam vend = 3m
-alterparam tdrop = 25u
-alterparam tback = 25.5u
+alterparam tdrop = 30u
+alterparam tback = 30.5u
 reset
-tran 10n 40u 0 20n
+tran 10n 60u 0 20n
 echo "checked hold"
 meas tran t_release when v(dout)=$vm rise=1
 meas tran t_drop when v(dout)=$vm fall=1
 meas tran t_rerelease when v(dout)=$vm rise=2
 let hold_us = (t_release - 1.001u)*1e6
-let drop_ns = (t_drop - 25u)*1e9
-let rehold_us = (t_rerelease - 25.501u)*1e6
+let drop_ns = (t_drop - 30u)*1e9
+let rehold_us = (t_rerelease - 30.501u)*1e6
 print hold_us drop_ns rehold_us
 
 * report trips referred to the test input

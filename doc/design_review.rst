@@ -78,7 +78,7 @@ the covering test does not exist yet or has not been run, and the reason is give
      - The simulation budget was set on the schematic and ignored the extracted devices.
      - Medium
      - The chain lets the truncation error set the step, so the carrier-off bits cost little.
-     - ``chain`` prints ``chain_seconds``: 1386 s at tt on the schematic, so the 10 minute
+     - ``chain`` prints ``chain_seconds``: 1505 s at tt on the schematic, so the 10 minute
        budget is not met and stays on the pending list. The fault is aimed at the short
        ``startup`` bench.
    * - R10

@@ -25,7 +25,7 @@ Every block is one SPICE subcircuit in `spice/`, on the kit's devices only.
 ## Results
 
 Every figure below comes from the schematic, with junction areas and estimated wire loads;
-no layout has been drawn yet. They come from `signoff run signoff/jorwen.toml` in a clean
+no layout has been drawn yet. They come from `make test` (`signoff run signoff/jorwen.toml`, SIGNOFF OPEN) in a clean
 clone on 2026-12-21, with the bench named in the last column, and each is the worst value of
 its run. The limits are the specification's. The four chain runs shared 8 cores with the 180
 threshold samples, so their times are upper bounds. `s11` runs at the nominal bias code 10 without a
@@ -39,7 +39,7 @@ The threshold and bias rows run at tt, ss_cold and ff_hot only, as the locked ro
 | `chain.rise_us`, `chain.fall_us` (µs) | 0.19, 0.71 | 0.21, 0.80 | 0.22, 0.71 | 0.19, 0.58 | (budget 2) | `chain` |
 | `chain.eye_margin_mv` (mV) | 2.04 | 2.00 | 2.09 | 2.06 | | `chain` |
 | `chain.lna_ua` (µA, trimmed bias) | 251 | 223 | 267 | 287 | (design 250 at 27 °C) | `chain` |
-| `chain.chain_seconds` (s, one thread) | 1386 | 1370 | 1399 | 1314 | (budget 600) | `chain` |
+| `chain.chain_seconds` (s, one thread) | 1505 | 1474 | 1533 | 1429 | (budget 600) | `chain` |
 | s11: `s11.s11_db` (dB) | -19.7 | -16.1 | -15.9 | -18.7 | at most -7 | `s11` |
 | rf_stability: `rf_stab.mu_min` | 1.031 | 1.028 | 1.027 | 1.036 | at least 1 | `rf_stab` |
 | bias_loop: `bias_loop.loop_gain_db` (dB) | -8.80 | -8.82 | -8.91 | -8.73 | at most -3 | `bias_loop` |
