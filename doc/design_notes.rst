@@ -1,7 +1,8 @@
 Design notes
 ============
 
-Each entry is a failure met while building the first cut, with its cause and the fix.
+Each entry is a failure met while building the first cut, with its cause and the fix. The
+figures come from schematic runs of the block or macro benches with ``signoff sim``.
 
 RF stage
 --------

@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work by reading and hand calculation, and a
 second reading of the plan added three cases (S1 to S3). Each row gives the failing
 case, its severity, the fix built into the design and what covers it. "Pending" means
-the covering test does not exist yet or has not been run, and the reason is given.
+the covering test does not exist yet or has not been run, and the reason is given. Every
+figure comes from the schematic, in the bench that the row names.
 
 .. list-table::
    :header-rows: 1
