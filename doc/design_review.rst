@@ -74,7 +74,9 @@ figure comes from the schematic, in the bench that the row names.
      - Code 0 gives the highest threshold, and dout is held low until ready and a hold time
        after it.
      - ``startup`` prints ``dout_peak_v`` with the nominal codes, with the detector pair shifted
-       by 5 mV either way and with every pin low; the project's row holds it under 0.17 V.
+       by 5 mV either way and with every pin low; the project's row holds it under 0.17 V. The
+       window starts when the supply reaches vdd. During the ramp dout reaches 0.29 V at ff_hot
+       with vdd near 0.53 V, which is printed apart as ``dout_ramp_peak_v``.
    * - R9
      - The simulation budget was set on the schematic and ignored the extracted devices.
      - Medium
