@@ -24,13 +24,14 @@ Every block is one SPICE subcircuit in `spice/`, on the kit's devices only.
 
 ## Results
 
-Every figure below comes from the schematic, with junction areas and estimated wire loads;
-no layout has been drawn yet. They come from `make test` (`signoff run signoff/jorwen.toml`, SIGNOFF OPEN) in a clean
-clone on 2026-12-21, with the bench named in the last column, and each is the worst value of
-its run. The limits are the specification's. The four chain runs shared 8 cores with the 180
-threshold samples, so their times are upper bounds. `s11` runs at the nominal bias code 10 without a
-trim, so its stage current follows the corner (201 to 332 µA), while `chain` trims first.
-The threshold and bias rows run at tt, ss_cold and ff_hot only, as the locked rows say.
+Every figure below comes from the schematic, with junction areas and estimated wire loads,
+because no layout has been drawn yet. The figures come from `make test` (`signoff run
+signoff/jorwen.toml`, which ended SIGNOFF OPEN) in a clean clone on 2026-12-21, with the bench
+named in the last column, and each is the worst value of its run. The limits are the
+specification's. The four chain runs shared 8 cores with the 180 threshold samples, so their
+times are upper bounds. `s11` runs at the nominal bias code 10 without a trim, so its stage
+current follows the corner (201 to 332 µA), while `chain` trims first. The threshold and bias
+rows run at tt, ss_cold and ff_hot only, as the locked rows say.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | Limit | Run |
 |---|---|---|---|---|---|---|
