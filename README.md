@@ -101,7 +101,7 @@ failed is on the pending list.
 
 | Command | What it does |
 |---|---|
-| `make demo` | installs the Python packages, trims one die and runs the chain at typical, and prints the codes and the recovered bits (about 25 minutes) |
+| `make demo` | installs the Python packages, trims one die and runs the chain at typical, and prints the codes and the recovered bits (about 30 minutes) |
 | `make test` | what CI runs: the unit tests, then `signoff run` on each configuration in `signoff/`, then `signoff/pending` |
 | `signoff sim signoff/jorwen.toml BENCH --corner tt` | one bench at one corner while designing |
 
