@@ -49,7 +49,8 @@ jorwen       vdd vss rf_in rf_load en test_en test_p test_n thr0 thr1 thr2 thr3
 Signal levels
 -------------
 
-``v_cm`` is made in the detector and sits near 0.55 V at 27 °C. The baseband
+``v_cm`` is made in the detector and sits at 0.56 V at tt, 0.59 V at ss_cold and 0.51 V at
+ff_hot (``det_cw``, schematic). The baseband
 inputs ``inp`` (``ref``) and ``inn`` (``det``) rest at ``v_cm``, and the
 amplifier must work for a common mode from 0.4 to 0.75 V. The detected amplitude
 ``ref - det`` is positive while the carrier is on. The baseband outputs satisfy

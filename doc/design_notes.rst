@@ -81,6 +81,13 @@ Kit model checks
 Bias generator
 --------------
 
+ready never rose on a mismatched die at ss
+   The ready detector compared a 1/8 copy of the diode current with a replica that crossed it
+   at 80 % of the settled current, which left only 17 % between copy and replica once settled.
+   On sample 10 at ss_cold ready stayed low, so dout was held low at every code and the
+   threshold search failed. The copy is now 3/16 of the diode current, so ready rises at about
+   half the settled current, and the copy is 1.7 times the replica once settled.
+
 Start-up stayed on
    A 0.42/20 pull-up beat a 5/4 sense device, so the start-up node sat at 0.76 V and added 13 %
    to the reference. The sense device is now 20/4 and the pull-up two 0.42/8 pfets in series.
@@ -108,6 +115,15 @@ Chain bench far over its time budget
    cycle while the carrier is on and almost none while it is off, and KLU. On a 1.3 us carrier
    burst at tt this gave the detected amplitude within 2 % of the fixed twelfth-cycle step, and
    that step was within 4 % of a 24th-cycle step.
+
+Untrimmed threshold taken at the wrong bias code
+   The threshold bench first measured the untrimmed trip at bias code 8, while the nominal code
+   is 10. It now uses the trim's start code.
+
+cmp_dc broken by the longer hold
+   After the hold grew to 16 us, cmp_dc's latency step at 15 us fell inside the hold and its
+   re-hold check ran past the end of the transient. The step now comes at 25 us and the ready
+   drop at 30 us, in a 60 us run.
 
 ngspice files in the project root
    The shared-library session wrote bsim4v5.out into the working folder. The command benches

@@ -165,10 +165,3 @@ class NgspiceDie:
             vectors["gate_diff"] = vectors["ref"] - vectors["det"]
         return Trial(result["ok"], result["errors"], result["temperature"], result["plot"],
                      time, vectors)
-
-    def print_value(self, expression):
-        """Evaluate an expression in the session, for instance a device parameter."""
-        for line in self.session.command(f"print {expression}"):
-            if "=" in line:
-                return float(line.split("=")[-1])
-        raise NgspiceError(f"no value for {expression}")

@@ -105,8 +105,9 @@ failed is on the pending list.
 | `make test` | what CI runs: the unit tests, then `signoff run` on each configuration in `signoff/`, then `signoff/pending` |
 | `signoff sim signoff/jorwen.toml BENCH --corner tt` | one bench at one corner while designing |
 
-The benches are in `benches/`. Plain decks (`s11`, `rf_stab`, `startup`, `bias_loop` and the
-block benches) instantiate the macro from `benches/macro.inc`. The command benches `chain`,
+The benches are in `benches/`. The plain decks `s11`, `rf_gain` and `startup` instantiate the
+macro from `benches/macro.inc`. The others (`rf_stab`, `bias_loop`, `bias_dc`, `bb_ac`, `cmp_dc`
+and `det_cw`) hold one block, with bench currents in place of the bias generator. The command benches `chain`,
 `threshold` and `bias` are `python3 -m jorwen.benches NAME`; each trims its die first, then
 holds the codes and moves to the corner's supply and temperature.
 
