@@ -81,7 +81,7 @@ figure comes from the schematic, in the bench that the row names.
      - The simulation budget was set on the schematic and ignored the extracted devices.
      - Medium
      - The chain lets the truncation error set the step, so the carrier-off bits cost little.
-     - ``chain`` prints ``chain_seconds``: 1505 s at tt on the schematic, so the 10 minute
+     - ``chain`` prints ``chain_seconds``: 1518 s at tt on the schematic, so the 10 minute
        budget is not met and stays on the pending list. The fault is aimed at the short
        ``startup`` bench.
    * - R10

@@ -40,7 +40,7 @@ rows run at tt, ss_cold and ff_hot only, as the locked rows say.
 | `chain.rise_us`, `chain.fall_us` (µs) | 0.19, 0.71 | 0.21, 0.80 | 0.22, 0.71 | 0.19, 0.58 | (budget 2) | `chain` |
 | `chain.eye_margin_mv` (mV) | 2.04 | 2.00 | 2.09 | 2.06 | | `chain` |
 | `chain.lna_ua` (µA, trimmed bias) | 251 | 223 | 267 | 287 | (design 250 at 27 °C) | `chain` |
-| `chain.chain_seconds` (s, one thread) | 1505 | 1474 | 1533 | 1429 | (budget 600) | `chain` |
+| `chain.chain_seconds` (s, one thread) | 1518 | 1488 | 1530 | 1403 | (budget 600) | `chain` |
 | s11: `s11.s11_db` (dB) | -19.7 | -16.1 | -15.9 | -18.7 | at most -7 | `s11` |
 | rf_stability: `rf_stab.mu_min` | 1.031 | 1.028 | 1.027 | 1.036 | at least 1 | `rf_stab` |
 | bias_loop: `bias_loop.loop_gain_db` (dB) | -8.80 | -8.82 | -8.91 | -8.73 | at most -3 | `bias_loop` |
