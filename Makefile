@@ -3,7 +3,10 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup demo unit signoff pending test clean
+LAYOUT_CELLS := rf_fet det_pair bb_pair
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: setup demo unit layout signoff pending test clean FORCE
 
 setup:
 	$(PYTHON) -m pip install --quiet numpy pytest
@@ -14,8 +17,19 @@ demo: setup
 unit: setup
 	$(PYTHON) -m pytest -q tests
 
+# Draw each core cell from its script into build/layout/CELL.gds
+# Every cell is redrawn each time, so a patched script never leaves an older drawing in place.
+layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl FORCE
+	@mkdir -p build/layout
+	@rm -f $@
+	@echo "magic: drawing $*"
+	@$(MAGIC) $< > build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
+	@test -s $@ || { echo "no layout written for $*"; tail -20 build/layout/$*.log; exit 1; }
+
 # Run every configuration whole, then list what is still open.
-signoff: setup
+signoff: setup layout
 	@status=0; for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || status=1; \
@@ -29,3 +43,5 @@ test: unit signoff
 
 clean:
 	rm -rf build
+
+FORCE:
