@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LAYOUT_CELLS := rf_fet det_pair bb_pair
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: setup demo unit layout signoff pending test clean FORCE
+.PHONY: setup demo unit layout signoff pending test clean step-check crossings chain-mismatch FORCE
 
 setup:
 	$(PYTHON) -m pip install --quiet numpy pytest
@@ -40,6 +40,16 @@ pending:
 	@echo "signoff/pending:"; cat signoff/pending
 
 test: unit signoff
+
+# Records made outside CI
+step-check: setup
+	$(PYTHON) -m jorwen.step_check
+
+crossings: setup layout
+	$(PYTHON) -m jorwen.crossings
+
+chain-mismatch: setup layout
+	$(PYTHON) -m jorwen.chain_mismatch
 
 clean:
 	rm -rf build
