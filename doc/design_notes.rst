@@ -128,3 +128,18 @@ cmp_dc broken by the longer hold
 ngspice files in the project root
    The shared-library session wrote bsim4v5.out into the working folder. The command benches
    now change to their run folder first.
+
+Simulation cost
+---------------
+
+Chain over its time budget before any cell was drawn
+   The schematic chain took 1675 s at tt (``signoff sim``, with three other workers on the
+   machine), already past the 27 minutes allowed for the extracted chain, which adds a device
+   for every drawn finger. Devices that were repeated only for their mismatch or their length
+   now cost one device each: the ratio-8 nfet of the beta multiplier is one instance with
+   ``m=32 mult=32`` (the kit's own mismatch of 32 averaged units), and the comparator's hold
+   timer source is one 16 um long pfet instead of four 4 um devices in series (hold 16.5 us
+   at tt and 18.8 us at ss_cold in ``cmp_dc``, from 16.3 us). A single 20 um hysteresis sink was
+   also tried in place of its five 4 um fingers, but it left the model bin of the 4 um bias
+   mirror and raised the hysteresis from 0.33 to 0.42 mV at tt, past the 0.4 mV budget, so the
+   five fingers stay.

@@ -66,15 +66,9 @@ xmp2 pgd pgd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=25 ad=0.58 as=0.58 pd=4.6
 * nfet diode, W/L 10 at 5 uA for near weak inversion, L 4 against DIBL
 xmn1 ng ng vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 m=4 ad=2.9 as=2.9 pd=21 ps=21
 
-* Ratio 8 nfet, repeated for independent mismatch
-xmn2a pgd ng nr vss sky130_fd_pr__nfet_01v8 w=10 l=4 m=4 ad=2.9 as=2.9 pd=21 ps=21
-xmn2b pgd ng nr vss sky130_fd_pr__nfet_01v8 w=10 l=4 m=4 ad=2.9 as=2.9 pd=21 ps=21
-xmn2c pgd ng nr vss sky130_fd_pr__nfet_01v8 w=10 l=4 m=4 ad=2.9 as=2.9 pd=21 ps=21
-xmn2d pgd ng nr vss sky130_fd_pr__nfet_01v8 w=10 l=4 m=4 ad=2.9 as=2.9 pd=21 ps=21
-xmn2e pgd ng nr vss sky130_fd_pr__nfet_01v8 w=10 l=4 m=4 ad=2.9 as=2.9 pd=21 ps=21
-xmn2f pgd ng nr vss sky130_fd_pr__nfet_01v8 w=10 l=4 m=4 ad=2.9 as=2.9 pd=21 ps=21
-xmn2g pgd ng nr vss sky130_fd_pr__nfet_01v8 w=10 l=4 m=4 ad=2.9 as=2.9 pd=21 ps=21
-xmn2h pgd ng nr vss sky130_fd_pr__nfet_01v8 w=10 l=4 m=4 ad=2.9 as=2.9 pd=21 ps=21
+* Ratio 8 nfet as one instance
+* mult gives it the kit's mismatch of 32 averaged units, so it costs one device in the chain.
+xmn2 pgd ng nr vss sky130_fd_pr__nfet_01v8 w=10 l=4 m=32 mult=32 ad=2.9 as=2.9 pd=21 ps=21
 
 * Trimmed resistor
 xtrim nr b0 b1 b2 b3 vss bias_trim

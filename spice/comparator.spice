@@ -46,10 +46,7 @@ xholdnb holdmid ready vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12
 * hold timer, 62 nA into 1.4 pF reaches the first inverter's threshold after about 16 us
 * The detector pair and the baseband amplifier need up to 10 us after ready to settle from a
 * cold start, and a mismatched pair reads as a carrier until then.
-xcharge1 charge1 ib vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcharge2 charge2 ib charge1 vdd sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcharge3 charge3 ib charge2 vdd sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcharge4 timer ib charge3 vdd sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcharge timer ib vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xreset timer hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xtimer timer vss sky130_fd_pr__cap_mim_m3_1 w=26.5 l=26.5
 
