@@ -128,3 +128,34 @@ cmp_dc broken by the longer hold
 ngspice files in the project root
    The shared-library session wrote bsim4v5.out into the working folder. The command benches
    now change to their run folder first.
+
+Detector and baseband pairs
+---------------------------
+
+Baseband drains faced tail over the whole finger
+   In the first drawing of bb_pair every finger had its drain on the left, so each 240 um
+   drain strip ran beside a tail strip on both sides. The extracted cell put about 200 fF
+   from each output to tail and well, and ``bb_ac`` with the extracted pair gave a pole of
+   609 kHz at ss_hot against the 600 kHz budget. Every other finger is now mirrored, so
+   neighbours face each other on tail or on a shared drain. This gives 160 fF per output
+   and 617 kHz at ss_hot. The same mirroring in det_pair keeps the d_rf strips beside the
+   grounded dummies, away from ref.
+
+Guard ring corners
+   With contacts and metal 1 on all four sides of the kit's guard ring, Magic's full rules
+   found mcon spacing and metal 1 width errors at the corners. The rings now carry metal 1
+   on the left and right sides only, where the dummies join them.
+
+Detector pair mismatch beyond the start-up check
+   ``det_offset`` gives a sigma of 2.9 mV over 300 samples against its 1.67 mV limit, so the
+   5 mV shift of the start-up bench covers only 1.7 sigma. A copy of the start-up bench
+   with both MD fingers shifted by 9 mV either way held dout under 0.06 mV at all four
+   corners on the schematic, and at tt with both pairs extracted. The row stays a miss
+   until the start-up bench shifts the pair by 3 sigma. That bench also names MD by its
+   instance (``xmd``), which no longer exists. The schematic fingers are ``xmd1`` and
+   ``xmd2``, and the extracted fingers are ``x0`` and ``x3``.
+
+Too few samples for the matching rows
+   At 20 samples the extracted baseband pair gave 0.511 mV against the 0.5 mV limit, and
+   300 samples gave 0.393 mV. A sigma from 20 samples has a standard error of about 16 %,
+   so both rows now take 100 samples, for about 7 %.

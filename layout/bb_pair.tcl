@@ -93,7 +93,7 @@ dict for {row roles} $rows {
         }
     }
 }
-set last 5
+set last [expr {[llength [dict get $rows top]] - 1}]
 set left [expr {-$ring_x}]
 set right [expr {$last * $pitch + $ring_x}]
 

@@ -15,8 +15,8 @@ set source_of {md det mr ref}
 
 # Offsets inside one finger, from its centre (um)
 set strip_x 0.645
-set pad_top 2.16
-set pad_bottom 2.39
+set pad_inner 2.16
+set pad_outer 2.39
 set ring_x 1.5
 set ring_y 3.0
 
@@ -74,17 +74,17 @@ sky130::guard_ring [expr {$right - $left}] [expr {2 * $ring_y}] $ring
 foreach index [list 0 $last] edge [list $left $right] {
     set x [expr {$index * $pitch}]
     if {$index == 0} {
-        fill metal1 $edge -$pad_bottom [expr {$x + 0.76}] $pad_bottom
+        fill metal1 $edge -$pad_outer [expr {$x + 0.76}] $pad_outer
     } else {
-        fill metal1 [expr {$x - 0.76}] -$pad_bottom $edge $pad_bottom
+        fill metal1 [expr {$x - 0.76}] -$pad_outer $edge $pad_outer
     }
 }
 
 # Join the gates above and below the row
 set first_x [expr {$pitch - 0.48}]
 set last_x [expr {($last - 1) * $pitch + 0.48}]
-fill metal1 $first_x $pad_top $last_x $pad_bottom
-fill metal1 $first_x -$pad_bottom $last_x -$pad_top
+fill metal1 $first_x $pad_inner $last_x $pad_outer
+fill metal1 $first_x -$pad_outer $last_x -$pad_inner
 
 # Lay the tracks and drop a via from each strip
 puts "det_pair: strapping drains and sources"
@@ -107,7 +107,7 @@ port_label d_rf metal2 $label_x [dict get $track_y d_rf] 1
 port_label d_ref metal2 $label_x [dict get $track_y d_ref] 2
 port_label det metal2 $label_x [dict get $track_y det] 3
 port_label ref metal2 $label_x [dict get $track_y ref] 4
-port_label gate metal1 $label_x [expr {($pad_top + $pad_bottom) / 2}] 5
+port_label gate metal1 $label_x [expr {($pad_inner + $pad_outer) / 2}] 5
 port_label vss metal1 [expr {$left + 0.5}] 0 6
 
 # Write the GDS
