@@ -10,10 +10,15 @@ import numpy as np
 
 from jorwen import bits
 from jorwen.die import NgspiceDie, die_deck
-from jorwen.trim import BIAS_START, TARGET_MV, Tester, TrimError, write_table
+from jorwen.trim import (BIAS_START, STEP_MV, TARGET_MV, TRIM_SUPPLY, TRIM_TEMPERATURE, Tester,
+                         TrimError, write_table)
 
 PORT_EMF_PEAK = 6.32e-3  # -40 dBm available from 50 ohm
 NOMINAL_THR_CODE = 19
+UNTRIMMED_WINDOW_MV = 1.6
+UNTRIMMED_RESOLUTION_MV = 0.025
+DRIFT_WINDOW_MV = 0.6
+HYSTERESIS_WINDOW_MV = 1.0
 CHAIN_LEAD = 1e-6
 CHAIN_STEP = 20e-9
 CHAIN_TRTOL = 3
@@ -59,45 +64,51 @@ def report(text):
 
 def move_to_corner(die, tester, setting):
     """Hold the trimmed codes and set the row's temperature and supply."""
-    tester.temperature = setting["temperature"]
-    die.set_temperature(setting["temperature"])
-    die.set_supply(setting["vdd"])
+    tester.set_conditions(setting["temperature"], setting["vdd"])
     report(f"codes held, now at {setting['temperature']} C and {setting['vdd']} V")
 
 
 def threshold(setting):
+    started = clock.time()
     die = open_die(setting)
-    tester = Tester(die, report=report)
+    tester = Tester(die, report=report, probe_gates=True)
     name = die_name(setting)
 
-    die.set_temperature(27.0)
-    die.set_supply(1.8)
+    # untrimmed trip at the nominal codes
+    tester.set_conditions(TRIM_TEMPERATURE, TRIM_SUPPLY)
     die.set_pin("en", 1)
     die.set_pin("test_en", 1)
     tester.set_bias_code(BIAS_START)
     tester.set_thr_code(NOMINAL_THR_CODE)
-    untrimmed = tester.measure_rising_trip()
-    report(f"untrimmed trip at codes {NOMINAL_THR_CODE}/{BIAS_START}: {untrimmed:.3f} mV")
+    untrimmed = tester.measure_rising_trip(TARGET_MV, UNTRIMMED_WINDOW_MV, UNTRIMMED_RESOLUTION_MV)
+    report(f"untrimmed trip at codes {NOMINAL_THR_CODE}/{BIAS_START}: {tester.describe(untrimmed)}")
 
-    result = tester.trim(name, record_bias_shift=True)
+    # trim, with the code search starting where the untrimmed trip points
+    hint = NOMINAL_THR_CODE + math.ceil((untrimmed.level_mv - TARGET_MV) / STEP_MV)
+    result = tester.trim(name, thr_hint=hint)
     write_table(setting["folder"] / "trim_table.csv", [result])
+
+    # trip at the row's temperature and supply
     move_to_corner(die, tester, setting)
-    trip = tester.measure_rising_trip()
+    trip = tester.measure_rising_trip(result.threshold_mv, DRIFT_WINDOW_MV)
+    report(f"trip at the corner {tester.describe(trip)}")
 
     figure("thr_code", result.thr_code)
     figure("bias_code", result.bias_code)
     figure("trimmed_mv", result.threshold_mv)
-    figure("trip_before_bias_mv", result.trip_before_bias_mv)
-    figure("trip_after_bias_mv", result.trip_after_bias_mv)
-    figure("trip_mv", trip)
-    figure("untrimmed_mv", abs(untrimmed - TARGET_MV))
-    figure("error_mv", abs(trip - TARGET_MV))
+    figure("trimmed_gate_mv", result.threshold_gate_mv)
+    figure("trip_mv", trip.level_mv)
+    figure("gate_mv", trip.gate_mv)
+    figure("untrimmed_mv", abs(untrimmed.level_mv - TARGET_MV))
+    figure("error_mv", abs(trip.level_mv - TARGET_MV))
+    figure("trials", tester.trials)
+    figure("seconds", clock.time() - started)
 
 
 def trimmed_die(setting):
     """Trim a die at 27 C and 1.8 V, write its table, then move it to the row's corner."""
     die = open_die(setting)
-    tester = Tester(die, report=report)
+    tester = Tester(die, report=report, probe_gates=True)
     result = tester.trim(die_name(setting))
     write_table(setting["folder"] / "trim_table.csv", [result])
     move_to_corner(die, tester, setting)
@@ -115,9 +126,10 @@ def bias(setting):
 def chain(setting):
     started = clock.time()
     die, tester, result = trimmed_die(setting)
-    rising = tester.measure_rising_trip()
-    falling = tester.measure_falling_trip(rising)
-    report(f"trip points at the corner: rising {rising:.3f} mV, falling {falling:.3f} mV")
+    rising = tester.measure_rising_trip(result.threshold_mv, DRIFT_WINDOW_MV)
+    falling = tester.measure_falling_trip(rising, HYSTERESIS_WINDOW_MV)
+    report(f"trip points at the corner: rising {tester.describe(rising)}, "
+           f"falling {tester.describe(falling)}")
 
     die.set_pin("test_en", 0)
     sent = bits.sent_bits()
@@ -140,8 +152,9 @@ def chain(setting):
     decision = bits.decide(time, trial.vectors["dout"], setting["vdd"], CHAIN_LEAD, sent)
     report("sent     " + "".join(map(str, sent)))
     report("received " + "".join("x" if bit is None else str(bit) for bit in decision.received))
+    # The eye is taken at the gates, so it is held against the trip points read there.
     margin = bits.eye_margin(time, trial.vectors["gate_diff"], CHAIN_LEAD, sent,
-                             rising * 1e-3, falling * 1e-3)
+                             rising.gate_mv * 1e-3, falling.gate_mv * 1e-3)
     window = time >= CHAIN_LEAD
     supply_w = -np.trapezoid(trial.vectors["supply"][window] * setting["vdd"], time[window]) \
         / (time[-1] - CHAIN_LEAD)

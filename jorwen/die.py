@@ -18,6 +18,7 @@ CARRIER_HZ = 2.45e9
 VCM_NOMINAL = 0.55
 PIN_RESISTANCE = "1k"
 DOUT_LOAD = "0.5p"
+RC_LEVELS = {"typical": "nom", "low": "low", "high": "high"}
 
 THR_PINS = [f"thr{bit}" for bit in range(6)]
 BIAS_PINS = [f"bias{bit}" for bit in range(4)]
@@ -43,13 +44,28 @@ class Trial:
     vectors: dict
 
 
-def kit_header(corner="tt", seed=None):
-    """Model lines for a run outside signoff, from the kit's own library."""
-    library = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
-    if not library.exists():
-        raise FileNotFoundError(f"kit library not found: {library}")
-    section = corner if seed is None else f"{corner}_mm"
-    lines = [f".lib {library} {section}"]
+def kit_header(corner="tt", seed=None, res="typical", cap="typical"):
+    """Model lines for a run outside signoff, from the kit's own library files.
+
+    These are the lines of the library's corner section, with the resistor and capacitor
+    corners chosen apart from the transistors, and mismatch on when a seed is given.
+    """
+    combined = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined"
+    if not (combined / "sky130.lib.spice").exists():
+        raise FileNotFoundError(f"kit library not found under {combined}")
+    if corner not in ("tt", "ss", "ff", "sf", "fs") or res not in RC_LEVELS or cap not in RC_LEVELS:
+        raise ValueError(f"no kit corner {corner} with res {res} and cap {cap}")
+    mismatch = 0 if seed is None else 1
+    lines = [f".param MC_MM_SWITCH={mismatch}", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
+             ".param process_mc_factor=1", ".param mismatch_factor=1"]
+    files = [f"continuous/parameters_fet_{corner}.spice",
+             f"continuous/parameters_res_{RC_LEVELS[res]}.spice",
+             f"continuous/parameters_cap_{RC_LEVELS[cap]}.spice"]
+    files += [f"continuous/models_{kind}.spice"
+              for kind in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")]
+    files += [f"corners/{corner}.spice", f"corners/{corner}/specialized_cells.spice",
+              f"rescap/res_{res}__cap_{cap}.spice", f"rescap/res_{res}__cap_{cap}__lin.spice"]
+    lines += [f".include {combined / name}" for name in files]
     if seed is not None:
         lines.append(f".option seed={seed}")
     return lines
@@ -110,6 +126,9 @@ class NgspiceDie:
         for setting in ("num_threads=1", "ng_nomodcheck", "norefvalue", "ngbehavior=hsa"):
             self.session.command(f"set {setting}")
         self.session.load(deck_lines)
+        # Go straight to gmin stepping. Plain Newton iteration from zero does not converge on the
+        # macro at tt, ss_cold or ff_hot, and its failed iterations cost a fifth of a trial.
+        self.session.command("option noopiter")
         self.vdd = 1.8
         self.levels = {pin: 0 for pin in LOGIC_PINS}
 

@@ -17,7 +17,7 @@ TARGET_MV = 2.5
 DROP_MV = 2.0
 STEP_MV = 0.2
 THRESHOLD_LIMIT_MV = 0.5
-SEARCH_WINDOW_MV = 8.0
+SEARCH_RANGE_MV = 8.0
 RESOLUTION_MV = 0.01
 
 CURRENT_TARGET_UA = 10.0
@@ -29,16 +29,28 @@ BIAS_CODES = 16
 BIAS_START = 10
 
 # trial timing, s
-HOLD_LOW = 2e-6
+# A trial starts from its own operating point, so a short hold is enough. The settling covers
+# the baseband pole and the comparator's slow toggle just past its trip, which reads the trip
+# 3 to 5 uV high. A trial has no carrier, so its step follows the 1 us ramp.
+HOLD_LOW = 0.5e-6
 RAMP = 1e-6
-SETTLE = 5e-6
-CURRENT_STOP = 3e-6
+SETTLE = 2e-6
+TRIAL_STOP = HOLD_LOW + RAMP + SETTLE
+TRIAL_STEP = 0.2e-6
+CURRENT_STOP = 1e-6
 
 TABLE_FIELDS = ["die", "thr_code", "bias_code", "threshold_mv", "current_ua", "status"]
 
 
 class TrimError(RuntimeError):
     """The die fails the trim and gets no table."""
+
+
+@dataclasses.dataclass
+class Trip:
+    """A trip point: the tester's differential level at the toggle, and ref - det beside it."""
+    level_mv: float
+    gate_mv: float = math.nan
 
 
 @dataclasses.dataclass
@@ -51,6 +63,7 @@ class TrimResult:
     status: str
     first_thr_code: int
     trials: int
+    threshold_gate_mv: float = math.nan
     trip_before_bias_mv: float = math.nan
     trip_after_bias_mv: float = math.nan
 
@@ -60,23 +73,31 @@ def bits(code, width):
 
 
 class Tester:
-    __test__ = False
-    """The trim procedure on one die, through the die's bench sources."""
+    """The trim procedure on one die, through the die's bench sources.
 
-    def __init__(self, die, report=print):
+    The tester reads only dout, the level that it drives across test_p and test_n, and the
+    current into ibias_mon. With probe_gates set, a bench also reads ref - det at the baseband
+    pair's gates beside each trip, as a cross-check that decides nothing.
+    """
+    __test__ = False
+
+    def __init__(self, die, report=print, probe_gates=False):
         self.die = die
         self.report = report
+        self.probe_gates = probe_gates
         self.temperature = TRIM_TEMPERATURE
         self.plots = set()
         self.trials = 0
         self.thr_code = 0
         self.bias_code = BIAS_START
+        self.known = {}
+        self.shift = {}
 
     # trial validity
 
-    def run(self, stop):
+    def run(self, stop, step):
         self.trials += 1
-        trial = self.die.tran(stop)
+        trial = self.die.tran(stop, step=step, max_step=step)
         if not trial.ok:
             raise TrimError(f"trial {self.trials}: simulation failed: {' | '.join(trial.errors)[:300]}")
         if not math.isfinite(trial.temperature) or abs(trial.temperature - self.temperature) > 0.01:
@@ -107,7 +128,20 @@ class Tester:
             return 1
         raise TrimError(f"trial {self.trials}: dout at {value:.3f} V is neither 0 nor 1")
 
-    # codes
+    def read_gates(self, trial):
+        if not self.probe_gates:
+            return math.nan
+        value = float(self.vector(trial, "gate_diff")[-1]) * 1e3
+        if not math.isfinite(value):
+            raise TrimError(f"trial {self.trials}: ref - det is not a number")
+        return value
+
+    # conditions and codes
+
+    def set_conditions(self, temperature, supply):
+        self.temperature = temperature
+        self.die.set_temperature(temperature)
+        self.die.set_supply(supply)
 
     def set_thr_code(self, code):
         self.thr_code = code
@@ -119,27 +153,37 @@ class Tester:
         for bit, level in enumerate(bits(code, 4)):
             self.die.set_pin(f"bias{bit}", level)
 
+    def state(self):
+        """Everything besides the test input that decides a trial's outcome."""
+        return (self.temperature, self.die.vdd, tuple(sorted(self.die.levels.items())))
+
     # trials
 
+    def input_trial(self, start_mv, level_mv):
+        """Hold start_mv, ramp to level_mv and read dout there; returns (dout, ref - det in mV).
+
+        A trial starts from its own operating point and leaves nothing behind, so its outcome
+        is kept and a repeat under the same pins, supply and temperature is not simulated again.
+        """
+        key = (round(start_mv, 6), round(level_mv, 6), self.state())
+        if key not in self.known:
+            start, level = start_mv * 1e-3, level_mv * 1e-3
+            self.die.set_test_input([(0.0, start), (HOLD_LOW, start), (HOLD_LOW + RAMP, level),
+                                     (TRIAL_STOP, level)])
+            trial = self.run(TRIAL_STOP, TRIAL_STEP)
+            self.known[key] = (self.read_dout(trial), self.read_gates(trial))
+        return self.known[key]
+
     def rising_trial(self, level_mv):
-        """Approach the level from below and read dout; returns (dout, gate difference in mV)."""
-        low = (level_mv - DROP_MV) * 1e-3
-        stop = HOLD_LOW + RAMP + SETTLE
-        self.die.set_test_input([(0.0, low), (HOLD_LOW, low), (HOLD_LOW + RAMP, level_mv * 1e-3),
-                                 (stop, level_mv * 1e-3)])
-        trial = self.run(stop)
-        return self.read_dout(trial), float(self.vector(trial, "gate_diff")[-1]) * 1e3
+        """Approach the level from DROP_MV below."""
+        return self.input_trial(level_mv - DROP_MV, level_mv)
 
     def falling_trial(self, level_mv, start_mv):
-        """Approach the level from above, starting at start_mv; returns (dout, gate difference)."""
-        stop = HOLD_LOW + RAMP + SETTLE
-        self.die.set_test_input([(0.0, start_mv * 1e-3), (HOLD_LOW, start_mv * 1e-3),
-                                 (HOLD_LOW + RAMP, level_mv * 1e-3), (stop, level_mv * 1e-3)])
-        trial = self.run(stop)
-        return self.read_dout(trial), float(self.vector(trial, "gate_diff")[-1]) * 1e3
+        """Approach the level from above, starting at start_mv."""
+        return self.input_trial(start_mv, level_mv)
 
     def current_trial(self):
-        trial = self.run(CURRENT_STOP)
+        trial = self.run(CURRENT_STOP, TRIAL_STEP)
         samples = self.vector(trial, "monitor")[len(trial.time) // 2:]
         current = float(np.mean(samples)) * 1e6
         low, high = MONITOR_RANGE_UA
@@ -150,17 +194,86 @@ class Tester:
                             f"{low} to {high} uA")
         return current
 
+    # trip points
+
+    def bracket(self, trial, name, low, high, resolution_mv):
+        """Bisect on the level for the toggle of trial(level), which reads 1 above it.
+
+        A window whose low edge already reads 1, or whose high edge still reads 0, is moved
+        past that edge and doubled until it holds the toggle, within SEARCH_RANGE_MV of the
+        target.
+        """
+        lowest, highest = TARGET_MV - SEARCH_RANGE_MV, TARGET_MV + SEARCH_RANGE_MV
+        low, high = max(low, lowest), min(high, highest)
+        width = high - low
+
+        # widen below
+        while trial(low)[0]:
+            if low <= lowest:
+                raise TrimError(f"{name} trip below {lowest:.2f} mV")
+            high, width = low, 2 * width
+            low = max(high - width, lowest)
+
+        # widen above
+        while not trial(high)[0]:
+            if high >= highest:
+                raise TrimError(f"{name} trip above {highest:.2f} mV")
+            low, width = high, 2 * width
+            high = min(low + width, highest)
+
+        # bisect
+        while high - low > resolution_mv:
+            middle = 0.5 * (low + high)
+            if trial(middle)[0]:
+                high = middle
+            else:
+                low = middle
+        return Trip(0.5 * (low + high), 0.5 * (trial(low)[1] + trial(high)[1]))
+
+    def measure_rising_trip(self, centre_mv, half_width_mv, resolution_mv=RESOLUTION_MV):
+        """Rising trip point with the codes held, from a window about centre_mv."""
+        return self.bracket(self.rising_trial, "rising", centre_mv - half_width_mv,
+                            centre_mv + half_width_mv, resolution_mv)
+
+    def measure_falling_trip(self, rising, window_mv=1.0, resolution_mv=RESOLUTION_MV):
+        """Falling trip point, each trial starting DROP_MV above the rising trip."""
+        start = rising.level_mv + DROP_MV
+        return self.bracket(lambda level: self.falling_trial(level, start), "falling",
+                            rising.level_mv - window_mv, rising.level_mv, resolution_mv)
+
     # searches
 
-    def search_threshold_code(self):
-        """Smallest code whose rising trip is at or below the target."""
+    def search_threshold_code(self, hint=None):
+        """Smallest code whose rising trip is at or below the target.
+
+        Without a hint the search bisects the whole range. With one it steps out from the
+        hinted code in doubling strides until the answer is bracketed, then bisects, which
+        gives the same code in two or three trials when the hint is close.
+        """
         def trips(code):
             self.set_thr_code(code)
             return self.rising_trial(TARGET_MV)[0]
 
-        if not trips(THR_CODES - 1):
-            raise TrimError("the lowest threshold (code 63) is still above the target")
-        low, high = -1, THR_CODES - 1
+        top = THR_CODES - 1
+        if hint is None:
+            if not trips(top):
+                raise TrimError("the lowest threshold (code 63) is still above the target")
+            low, high = -1, top
+        else:
+            code, stride = min(max(int(hint), 0), top), 1
+            if trips(code):
+                high, low = code, code - 1
+                while low >= 0 and trips(low):
+                    high, stride = low, 2 * stride
+                    low = max(high - stride, -1)
+            else:
+                low, high = code, min(code + 1, top)
+                while not trips(high):
+                    if high == top:
+                        raise TrimError("the lowest threshold (code 63) is still above the target")
+                    low, stride = high, 2 * stride
+                    high = min(low + stride, top)
+
         while high - low > 1:
             middle = (low + high) // 2
             if trips(middle):
@@ -204,81 +317,61 @@ class Tester:
         self.set_bias_code(best)
         return best
 
-    def measure_rising_trip(self, centre_mv=TARGET_MV, window_mv=SEARCH_WINDOW_MV):
-        """Rising trip point at the baseband gates by bisection on the level, codes held."""
-        low, high = centre_mv - window_mv, centre_mv + window_mv
-        dout_low, gate_low = self.rising_trial(low)
-        dout_high, gate_high = self.rising_trial(high)
-        if dout_low or not dout_high:
-            raise TrimError(f"rising trip outside {low:.2f} to {high:.2f} mV")
-        while high - low > RESOLUTION_MV:
-            middle = 0.5 * (low + high)
-            dout, gate = self.rising_trial(middle)
-            if dout:
-                high, gate_high = middle, gate
-            else:
-                low, gate_low = middle, gate
-        return 0.5 * (gate_low + gate_high)
-
-    def measure_falling_trip(self, rising_mv, window_mv=3.0):
-        """Falling trip point at the baseband gates, each trial starting above the rising trip."""
-        start = rising_mv + DROP_MV
-        low, high = rising_mv - window_mv, rising_mv
-        dout_low, gate_low = self.falling_trial(low, start)
-        if dout_low:
-            raise TrimError(f"falling trip below {low:.2f} mV")
-        gate_high = rising_mv
-        while high - low > RESOLUTION_MV:
-            middle = 0.5 * (low + high)
-            dout, gate = self.falling_trial(middle, start)
-            if dout:
-                high, gate_high = middle, gate
-            else:
-                low, gate_low = middle, gate
-        return 0.5 * (gate_low + gate_high)
-
     # procedure
 
-    def trim(self, die_name="die", record_bias_shift=False):
+    def describe(self, trip):
+        text = f"{trip.level_mv:.3f} mV"
+        if self.probe_gates:
+            text += f" (ref - det {trip.gate_mv:.3f} mV)"
+        return text
+
+    def verify_window(self):
+        """The trimmed trip lies within a step below the target; the window allows two."""
+        return TARGET_MV - STEP_MV, STEP_MV
+
+    def trim(self, die_name="die", record_bias_shift=False, thr_hint=None):
         started = clock.time()
-        self.die.set_temperature(TRIM_TEMPERATURE)
-        self.die.set_supply(TRIM_SUPPLY)
+        self.set_conditions(TRIM_TEMPERATURE, TRIM_SUPPLY)
         self.die.set_pin("en", 1)
         self.die.set_pin("test_en", 1)
         self.set_bias_code(BIAS_START)
 
         self.report(f"{die_name}: threshold search at {TARGET_MV} mV, bias code {BIAS_START}")
-        first = self.search_threshold_code()
+        first = self.search_threshold_code(thr_hint)
         self.report(f"  threshold code {first}")
-        before = after = math.nan
+        self.shift = {"first_thr_code": first}
+        before = after = Trip(math.nan)
         if record_bias_shift:
-            before = self.measure_rising_trip()
-            self.report(f"  trip before the bias trim {before:.3f} mV")
+            before = self.measure_rising_trip(*self.verify_window())
+            self.shift["before_mv"] = before.level_mv
+            self.report(f"  trip before the bias trim {self.describe(before)}")
 
         self.report(f"{die_name}: bias search at {CURRENT_TARGET_UA} uA into ibias_mon at 0.9 V")
         bias = self.search_bias_code()
         self.report(f"  bias code {bias}")
+        self.shift["bias_code"] = bias
         if record_bias_shift:
-            after = self.measure_rising_trip()
-            self.report(f"  trip after the bias trim {after:.3f} mV")
+            after = self.measure_rising_trip(*self.verify_window())
+            self.shift["after_mv"] = after.level_mv
+            self.report(f"  trip after the bias trim {self.describe(after)}")
 
         self.report(f"{die_name}: threshold search again with bias code {bias}")
-        code = self.search_threshold_code()
+        code = self.search_threshold_code(first)
         self.report(f"  threshold code {code}")
 
         self.report(f"{die_name}: verify")
-        threshold = self.measure_rising_trip()
+        threshold = self.measure_rising_trip(*self.verify_window())
         current = self.current_trial()
-        self.report(f"  threshold {threshold:.3f} mV, current {current:.3f} uA, "
+        self.report(f"  threshold {self.describe(threshold)}, current {current:.3f} uA, "
                     f"{self.trials} trials, {clock.time() - started:.1f} s")
-        if abs(threshold - TARGET_MV) > THRESHOLD_LIMIT_MV:
-            raise TrimError(f"verified threshold {threshold:.3f} mV is more than "
+        if abs(threshold.level_mv - TARGET_MV) > THRESHOLD_LIMIT_MV:
+            raise TrimError(f"verified threshold {threshold.level_mv:.3f} mV is more than "
                             f"{THRESHOLD_LIMIT_MV} mV from {TARGET_MV} mV")
         error_pct = abs(current - CURRENT_TARGET_UA) / CURRENT_TARGET_UA * 100
         if error_pct > CURRENT_LIMIT_PCT:
             raise TrimError(f"verified current {current:.3f} uA is {error_pct:.1f} % from target")
-        return TrimResult(die_name, code, bias, threshold, current, "pass", first, self.trials,
-                          before, after)
+        return TrimResult(die_name, code, bias, threshold.level_mv, current, "pass", first,
+                          self.trials, threshold.gate_mv, before.level_mv, after.level_mv)
 
 
 def write_table(path, results):

@@ -9,13 +9,17 @@ from jorwen.die import Trial
 
 class FakeDie:
     def __init__(self, offset_mv=0.0, step_mv=0.2, offset_per_bias=0.0, current_ua=10.0,
-                 current_per_bias=0.06, hysteresis_mv=0.3, fault=None, fault_after=3, **_):
+                 current_per_bias=0.06, hysteresis_mv=0.3, gate_gain=1.0, gate_offset_mv=0.0,
+                 drift_per_c=0.0, fault=None, fault_after=3, **_):
         self.offset_mv = offset_mv
         self.step_mv = step_mv
         self.offset_per_bias = offset_per_bias
         self.current_ua = current_ua
         self.current_per_bias = current_per_bias
         self.hysteresis_mv = hysteresis_mv
+        self.gate_gain = gate_gain
+        self.gate_offset_mv = gate_offset_mv
+        self.drift_per_c = drift_per_c
         self.fault = fault
         self.fault_after = fault_after
         self.vdd = 1.8
@@ -42,7 +46,8 @@ class FakeDie:
     def rising_trip_mv(self):
         bias = self.code("bias", 4)
         offset = self.offset_mv * (1 + self.offset_per_bias * (bias - 8))
-        return offset + (31.5 - self.code("thr", 6)) * self.step_mv
+        drift = self.drift_per_c * (self.temperature - 27.0)
+        return offset + drift + (31.5 - self.code("thr", 6)) * self.step_mv
 
     def monitor_ua(self):
         return self.current_ua * (1 + self.current_per_bias * (self.code("bias", 4) - 8))
@@ -59,7 +64,8 @@ class FakeDie:
             high = final_mv > rising - self.hysteresis_mv
         dout = np.full(50, self.vdd if high else 0.0)
         monitor = np.full(50, self.monitor_ua() * 1e-6)
-        vectors = {"dout": dout, "monitor": monitor, "gate_diff": np.full(50, final_mv * 1e-3)}
+        gate_mv = final_mv * self.gate_gain + self.gate_offset_mv
+        vectors = {"dout": dout, "monitor": monitor, "gate_diff": np.full(50, gate_mv * 1e-3)}
         plot = f"tran{self.count}"
         temperature = self.temperature
         ok, errors = True, []
@@ -69,6 +75,10 @@ class FakeDie:
             del vectors["monitor"]
         elif faulty and self.fault == "stale_plot":
             plot = f"tran{self.fault_after}"
+        elif faulty and self.fault == "missing_gates":
+            del vectors["gate_diff"]
+        elif faulty and self.fault == "nan_gates":
+            vectors["gate_diff"] = np.full(50, math.nan)
         elif faulty and self.fault == "dout_mid":
             vectors["dout"] = np.full(50, self.vdd / 2)
         elif faulty and self.fault == "nan_current":

@@ -1,6 +1,7 @@
 # Simulated dies for the trim tests
 # The rising trip is offset_mv * (1 + offset_per_bias * (bias - 8)) + (31.5 - code) * step_mv,
 # and the monitor current is current_ua * (1 + current_per_bias * (bias - 8)).
+# The trip is at the test pins; ref - det reads gate_gain times the pin level plus gate_offset_mv.
 
 [[die]]
 name = "known_offset"
