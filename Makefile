@@ -41,6 +41,14 @@ pending:
 
 test: unit signoff
 
+# Record the trip before and after the bias trim on the mismatch samples, outside CI.
+# Narrow it with BIAS_SHIFT_SAMPLES, for example 1-3.
+BIAS_SHIFT_SAMPLES ?= 1-20
+
+.PHONY: bias-shift
+bias-shift: setup
+	$(PYTHON) -m jorwen.bias_shift --samples $(BIAS_SHIFT_SAMPLES) --jobs 2 --out doc/bias_shift.rst
+
 clean:
 	rm -rf build
 
