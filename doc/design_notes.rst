@@ -128,3 +128,40 @@ cmp_dc broken by the longer hold
 ngspice files in the project root
    The shared-library session wrote bsim4v5.out into the working folder. The command benches
    now change to their run folder first.
+
+Trim read a node that a tester cannot reach
+   The trip point, the 0.5 mV pass or fail and the table's threshold were ref - det at the
+   baseband pair's gates. They are now the differential level that the tester drives across
+   test_p and test_n at the toggle. The benches read ref - det beside it only as a
+   cross-check, and at tt the two agree within 2 uV.
+
+Threshold bench too slow for CI
+   Each die took 84 trials and about 34 s on one thread, almost all of it in an operating
+   point and about 100 time points per trial. A trial now holds 0.5 us, ramps for 1 us and
+   settles for 2 us at a 0.2 us step. The verify window is two DAC steps, the code search
+   starts from the untrimmed trip, a repeated trial is not simulated again, and the bias-shift
+   record moved to ``make bias-shift``. A die now takes 26 to 32 trials and 6 to 9 s. The
+   shorter settling reads the trip 3 to 5 uV higher than an 8 us settling does.
+
+Operating point of every trial
+   Plain Newton iteration never converged on the macro, and its 100 failed iterations came
+   before every gmin stepping. The trim session sets ``noopiter``, which saves about a fifth
+   of each trial and gives the same operating point.
+
+Two readings of one trip disagreed
+   With a 0.02 mV bisection the verified trip and the trip measured again at the same
+   temperature and supply differed by 0.009 mV. The bisection now stops at 0.01 mV, which
+   costs one trial a measurement.
+
+Start-up window ended before the release
+   The start-up deck read dout for fixed windows after the ramp and after en rose, which at tt
+   ended before the comparator released dout in two of six cases. It now reads from the
+   release, found on the comparator's release node, to 20 us after it. With every pin low the
+   release came 33 us after en rose at ss_cold, beyond a 140 us run, so the run is 170 us and
+   gives each phase 45 us for the release.
+
+Device names in the start-up deck
+   The shift of the detector pair named MD's one device in three places. The deck now lists
+   MD's devices once at the top of its control block and shifts each of them, so a pair
+   drawn with more fingers changes that one line. A device reference built as
+   ``@{$name}[delvto]`` is not expanded by ngspice, so the list holds whole references.
