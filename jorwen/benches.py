@@ -62,7 +62,7 @@ def report(text):
     print(text, flush=True)
 
 
-def move_to_corner(die, tester, setting):
+def move_to_corner(tester, setting):
     """Hold the trimmed codes and set the row's temperature and supply."""
     tester.set_conditions(setting["temperature"], setting["vdd"])
     report(f"codes held, now at {setting['temperature']} C and {setting['vdd']} V")
@@ -89,7 +89,7 @@ def threshold(setting):
     write_table(setting["folder"] / "trim_table.csv", [result])
 
     # trip at the row's temperature and supply
-    move_to_corner(die, tester, setting)
+    move_to_corner(tester, setting)
     trip = tester.measure_rising_trip(result.threshold_mv, DRIFT_WINDOW_MV)
     report(f"trip at the corner {tester.describe(trip)}")
 
@@ -111,7 +111,7 @@ def trimmed_die(setting):
     tester = Tester(die, report=report, probe_gates=True)
     result = tester.trim(die_name(setting))
     write_table(setting["folder"] / "trim_table.csv", [result])
-    move_to_corner(die, tester, setting)
+    move_to_corner(tester, setting)
     return die, tester, result
 
 
