@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LAYOUT_CELLS := rf_fet det_pair bb_pair
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: setup demo unit layout signoff pending test clean step-check crossings chain-mismatch FORCE
+.PHONY: setup demo unit layout signoff pending test clean step-check crossings chain-mismatch bias-shift FORCE
 
 setup:
 	$(PYTHON) -m pip install --quiet numpy pytest
@@ -50,6 +50,13 @@ crossings: setup layout
 
 chain-mismatch: setup layout
 	$(PYTHON) -m jorwen.chain_mismatch
+
+# Trip before and after the bias trim on the mismatch samples
+# Narrow it with BIAS_SHIFT_SAMPLES, for example 1-3.
+BIAS_SHIFT_SAMPLES ?= 1-20
+
+bias-shift: setup
+	$(PYTHON) -m jorwen.bias_shift --samples $(BIAS_SHIFT_SAMPLES) --jobs 2 --out doc/bias_shift.rst
 
 clean:
 	rm -rf build
