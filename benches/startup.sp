@@ -16,7 +16,9 @@ rport port 0 50
 
 .control
 * threshold shift of MD in det_pair, one entry for each finger
-set detector_fingers = ( @m.xdut.xdet.xpair.xmd.msky130_fd_pr__nfet_01v8_lvt[delvto] )
+* x0 and x3 are MD's two fingers (xmd1 and xmd2 in the schematic) as Magic extracts the drawn
+* det_pair. A name that is not there stops the deck, so the start-up rows fail rather than pass.
+set detector_fingers = ( @m.xdut.xdet.xpair.x0.msky130_fd_pr__nfet_01v8_lvt[delvto] @m.xdut.xdet.xpair.x3.msky130_fd_pr__nfet_01v8_lvt[delvto] )
 
 save i(vmon) v(dout) v(vdd) v(en) v(xdut.xcmp.release)
 
@@ -59,7 +61,8 @@ end
 print supply_us enable_us
 
 * dout in normal mode, from the comparator's release to 20 us after it
-* The detector pair is shifted by 5 mV either way, and then every pin is low. The release
+* The detector pair is shifted by 5 mV and by 9 mV (3 sigma of the drawn pair) either way,
+* and then every pin is low. The release
 * is the last rise of the comparator's release node in each phase, so a glitch during the
 * ramp cannot stand for it. A phase with no release, or too little time after it, fails.
 * During the ramp itself the logic has no defined levels, so that peak is printed on its own.
@@ -70,12 +73,12 @@ foreach finger $detector_fingers
   let delvto = $finger
   set nominal = ( $nominal "$&delvto" )
 end
-set shifts = ( 5m -5m 0 )
+set shifts = ( 5m -5m 9m -9m 0 )
 set peaks = ( )
 set ramps = ( )
 set case = 1
-foreach name high low zero
-  if $case = 3
+foreach name high low high3 low3 zero
+  if $case = 5
     alterparam code_on = 0
     reset
   end
