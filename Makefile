@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LAYOUT_CELLS := rf_fet det_pair bb_pair
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: setup demo unit layout signoff pending test clean step-check crossings chain-mismatch bias-shift FORCE
+.PHONY: setup demo unit layout signoff pending test clean step-check crossings chain-mismatch bias-shift pictures FORCE
 
 setup:
 	$(PYTHON) -m pip install --quiet numpy pytest
@@ -50,6 +50,15 @@ crossings: setup layout
 
 chain-mismatch: setup layout
 	$(PYTHON) -m jorwen.chain_mismatch
+
+# Layout pictures for the README and the datasheet
+# bb_pair is 488 um tall, so only the centre of its array is shown.
+KLAYOUT_PNG := klayout -zz -r layout/png.py
+
+pictures: layout
+	$(KLAYOUT_PNG) -rd gds=build/layout/rf_fet.gds -rd png=doc/layout_rf_fet.png
+	$(KLAYOUT_PNG) -rd gds=build/layout/det_pair.gds -rd png=doc/layout_det_pair.png
+	$(KLAYOUT_PNG) -rd gds=build/layout/bb_pair.gds -rd png=doc/layout_bb_pair.png -rd window=-2,-14,10,14
 
 # Trip before and after the bias trim on the mismatch samples
 # Narrow it with BIAS_SHIFT_SAMPLES, for example 1-3.
