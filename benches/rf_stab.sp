@@ -7,7 +7,7 @@ ven en_d 0 {vdd}
 ren en_d en 1k
 
 * gate-bias current, stand-in for the bias generator
-iib vdd ib 10u
+iib vdd ib 59.4u
 
 * RF stage, with the detector and wire load that rf_load carries in the macro
 xrf rf_in rf_load ib en vdd 0 rf_stage

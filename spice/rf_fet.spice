@@ -1,11 +1,13 @@
 * RF transistor pair
 .subckt rf_fet d g cg vss
 
-* common source, 24 fingers of 2 um for about 3.5 mS at 250 uA
-* Fingers are counted with m, not nf, so each keeps the width of the one-finger bias copy
-* and gets the same width-dependent corner shift from the kit's model.
-xm1 s2 g vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 m=24 ad=0.3 as=0.3 pd=2.6 ps=2.6
+* Four wide fingers a device, counted with m, because Magic extracts one device per gate
+* finger and every extracted device costs about 0.6 % of the chain time. The one-finger bias
+* copy in rf_stage must keep the finger width, so it carries a quarter of the stage current.
 
-* common-gate cascode, 24 fingers of 1 um, isolation for stability to 10 GHz
-xm2 d cg s2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 m=24 ad=0.15 as=0.15 pd=1.6 ps=1.6
+* common source, 4 fingers of 12 um for about 3.5 mS at 250 uA
+xm1 s2 g vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=1 m=4 ad=1.98 as=2.85 pd=12.33 ps=18.48
+
+* common-gate cascode, 4 fingers of 6 um, isolation for stability to 10 GHz
+xm2 d cg s2 vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 m=4 ad=0.99 as=1.43 pd=6.33 ps=9.48
 .ends rf_fet
