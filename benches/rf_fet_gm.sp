@@ -1,0 +1,22 @@
+RF pair transconductance at the stage current
+* The cell alone, biased by bench sources: drain at vdd as the load coil holds it, cascode gate
+* at the stage's nominal 1.4 V, and the gate voltage found for 250 uA.
+
+vdrain d 0 {vdd}
+vcg cg 0 1.4
+vgate g 0 dc 0.6 ac 1
+xdut d g cg 0 rf_fet
+
+.control
+* find the gate voltage for 250 uA
+dc vgate 0.3 1.2 1m
+let id = -i(vdrain)
+meas dc vg_bias find v(g) when id=250u
+alter vgate dc = vg_bias
+
+* short-circuit transconductance into the drain at the carrier
+ac lin 1 2.45g 2.45g
+let gm_ms = mag(i(vdrain)) * 1e3
+print gm_ms
+.endc
+.end
