@@ -36,6 +36,39 @@ S-parameter bench
    own 50 ohm load. Vectors made from the transient before sp are lost once sp runs, so lna_ua is
    printed before it.
 
+Chain time with drawn fingers
+   Magic extracts one device per gate finger, so rf_fet as 24 fingers a device would have
+   extracted as 48 devices and slowed the chain by about 30 %. M1 is now 4 fingers of 12 um
+   and M2 4 fingers of 6 um, which extract as 8 devices. The bias copies keep those finger
+   widths and so carry a quarter of the stage current, and ib_rf was raised from 10 to
+   59.4 uA (297 mirror units) to keep 250 uA in the stage at tt. The block then draws about
+   309 uA at tt against its 300 uA budget, and the supply about 89 uW more. Six fingers a
+   device would have met the block budget at 292 uA, but with four more extracted devices.
+
+Drain coupled back to the cascode node
+   In the first drawing the source and drain stripes of M2 carried met1 over their whole
+   length, side by side, and each met2 strap crossed the stripes of the other net. The
+   extracted cell had 4.9 fF from d to s2, and mu_min at ss_hot fell from 1.027 on the
+   schematic to 1.019, at 10 GHz. Each stripe of M2 now carries met1 only under its own strap,
+   which leaves 2.2 fF and gives 1.026 extracted.
+
+M2 drawn on top of M1
+   The kit's transistor generator resets the box to the origin before it draws, so the second
+   device landed on the first and Magic found 98 DRC errors. M2 is now drawn first and its
+   paint is moved into place before M1 is drawn.
+
+Gate contacts at one end of each finger
+   For a gate length under 0.26 um the generator contacts alternate ends of the fingers only,
+   which leaves the whole length of a 12 um finger in series with its gate. Poly bars across
+   both ends now join every finger to both rows of contacts, and a met1 loop joins the rows.
+
+Stage current at ff_hot
+   With the wider copies, the copy of M2 sits near triode at ff_hot (0.09 V across it), and
+   the drain-induced barrier lowering of M2 lifts s2 about 110 mV above the drain of the copy
+   of M1. The stage runs 347 uA at ff_hot and bias code 10 in s11, against 332 uA with the
+   narrow fingers. No row fails. A cascode gate lowered by about 0.1 V gave back only about
+   1 %, so the cascode bias was left as it was.
+
 Detector
 --------
 

@@ -48,19 +48,20 @@ draw_nfet $m2_x $m2_y $m2_w 4 {viadrn +45 viasrc -45}
 # M1, common source, ring vias on the side shared with M2
 draw_nfet 0 0 $m1_w 4 {viagr 100}
 
-# Stripe centres, from left to right
+# Stripe centres, sources on the three outer and middle stripes, drains on the other two
 proc stripes {x} {
     global pitch
     set centres {}
     foreach i {-2 -1 0 1 2} {lappend centres [expr {$x + $i * $pitch}]}
-    return $centres
+    return [list [lmap i {0 2 4} {lindex $centres $i}] [lmap i {1 3} {lindex $centres $i}]]
 }
-lassign [stripes 0] m1_s1 m1_d1 m1_s2 m1_d2 m1_s3
-lassign [stripes $m2_x] m2_s1 m2_d1 m2_s2 m2_d2 m2_s3
+lassign [stripes 0] m1_sources m1_drains
+lassign [stripes $m2_x] m2_sources m2_drains
 
 # Gates contacted at both ends
 # The generator contacts fingers of 0.15 um at alternate ends only, so a poly bar across
 # each end joins every finger to both rows of contacts, and a met1 loop joins the rows.
+# The bars reach the outer pads and clear the diffusion by 0.11 um.
 proc gate_straps {x y w side} {
     set top [expr {$y + $w / 2.0}]
     set bottom [expr {$y - $w / 2.0}]
@@ -88,32 +89,33 @@ gate_straps $m2_x $m2_y $m2_w right
 # Source of M1 to vss on met2, lower half of the fingers
 set vss_bottom -5.9
 set vss_top -0.5
-foreach x [list $m1_s1 $m1_s2 $m1_s3 $half_ring_x] {
+foreach x [concat $m1_sources $half_ring_x] {
     via1_rect [expr {$x - 0.13}] $vss_bottom [expr {$x + 0.13}] $vss_top
 }
-paint_rect m2 [expr {$m1_s1 - 0.13}] [expr {$vss_bottom - 0.05}] [expr {$half_ring_x + 0.13}] [expr {$vss_top + 0.05}]
+paint_rect m2 [expr {[lindex $m1_sources 0] - 0.13}] [expr {$vss_bottom - 0.05}] [expr {$half_ring_x + 0.13}] [expr {$vss_top + 0.05}]
 
 # Drain of M1 to source of M2 on met2
 set s2_m1_bottom 0.5
 set s2_m1_top 5.9
 set s2_m2_bottom 0.1
 set s2_m2_top 2.8
-foreach x [list $m1_d1 $m1_d2] {
+foreach x $m1_drains {
     via1_rect [expr {$x - 0.13}] $s2_m1_bottom [expr {$x + 0.13}] $s2_m1_top
 }
-foreach x [list $m2_s1 $m2_s2 $m2_s3] {
+foreach x $m2_sources {
     via1_rect [expr {$x - 0.13}] $s2_m2_bottom [expr {$x + 0.13}] $s2_m2_top
 }
-paint_rect m2 [expr {$m1_d1 - 0.13}] [expr {$s2_m1_bottom - 0.05}] [expr {$m1_d2 + 0.13}] [expr {$s2_m1_top + 0.05}]
-paint_rect m2 [expr {$m1_d1 - 0.13}] [expr {$s2_m2_bottom - 0.05}] [expr {$m2_s3 + 0.13}] [expr {$s2_m2_top + 0.05}]
+set s2_left [expr {[lindex $m1_drains 0] - 0.13}]
+paint_rect m2 $s2_left [expr {$s2_m1_bottom - 0.05}] [expr {[lindex $m1_drains 1] + 0.13}] [expr {$s2_m1_top + 0.05}]
+paint_rect m2 $s2_left [expr {$s2_m2_bottom - 0.05}] [expr {[lindex $m2_sources 2] + 0.13}] [expr {$s2_m2_top + 0.05}]
 
 # Drain of M2 on met2, upper half of the fingers
 set d_bottom 3.2
 set d_top 5.9
-foreach x [list $m2_d1 $m2_d2] {
+foreach x $m2_drains {
     via1_rect [expr {$x - 0.13}] $d_bottom [expr {$x + 0.13}] $d_top
 }
-paint_rect m2 [expr {$m2_d1 - 0.13}] [expr {$d_bottom - 0.05}] [expr {$m2_d2 + 0.13}] [expr {$d_top + 0.05}]
+paint_rect m2 [expr {[lindex $m2_drains 0] - 0.13}] [expr {$d_bottom - 0.05}] [expr {[lindex $m2_drains 1] + 0.13}] [expr {$d_top + 0.05}]
 
 # Ports, in the schematic's order
 proc port_label {name layer x y index} {
@@ -124,7 +126,7 @@ proc port_label {name layer x y index} {
 port_label d m2 $m2_x [expr {($d_bottom + $d_top) / 2.0}] 1
 port_label g m1 -1.45 0 2
 port_label cg m1 [expr {$m2_x + 1.45}] $m2_y 3
-port_label vss m2 [expr {$m1_s1 + $pitch / 2.0}] [expr {($vss_bottom + $vss_top) / 2.0}] 4
+port_label vss m2 [expr {[lindex $m1_sources 0] + $pitch / 2.0}] [expr {($vss_bottom + $vss_top) / 2.0}] 4
 
 # Write the layout
 puts "rf_fet: writing build/layout/rf_fet.gds"
