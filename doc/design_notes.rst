@@ -69,6 +69,14 @@ Stage current at ff_hot
    narrow fingers. No row fails. A cascode gate lowered by about 0.1 V gave back only about
    1 %, so the cascode bias was left as it was.
 
+Gate resistance of the wide fingers
+   Sign-off extracts capacitance only, so no bench sees the poly of the 12 um gates. With
+   resistance extracted as well (parasitics = "rc" in a private configuration), the gain from
+   the matched port voltage to rf_load at tt fell from 23.1 to 21.9 dB, 1.1 dB of it in the
+   gate poly, and s11 improved to -30 dB. Every RF row and budget still holds there
+   (match gain at least 9.3 dB and gate to detector drain at least 10.9 dB over the corners),
+   but the detector sees about 1.2 dB less carrier than the sign-off runs assume.
+
 Detector
 --------
 
