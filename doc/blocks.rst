@@ -17,7 +17,7 @@ marked "sourced" flows out of ``bias_gen`` into the block, and a current marked
 ======== ========= ======= =========================================
 Pin      Direction Current Consumer
 ======== ========= ======= =========================================
-ib_rf    sourced   10 µA   rf_stage, gate-bias diode of M1
+ib_rf    sourced   59.4 µA rf_stage, gate-bias copy of one M1 finger
 ib_det   sourced   0.2 µA  detector, gate-bias diode of MD and MR
 ib_cm    sourced   1 µA    detector, v_cm generator
 ib_bb    sunk      10 µA   bb_amp, tail mirror of the input pair
@@ -45,6 +45,23 @@ offcore      port rf_in rf_load vdd vss
 jorwen       vdd vss rf_in rf_load en test_en test_p test_n thr0 thr1 thr2 thr3
              thr4 thr5 bias0 bias1 bias2 bias3 ibias_mon dout
 ============ ==================================================================
+
+Drawn cells
+-----------
+
+The three core cells are drawn by the Magic scripts in ``layout/`` and their schematics
+follow the drawn fingers exactly. Every drawn finger is one device in the extracted
+netlist and costs about 0.6 % of the chain's simulation time, so each cell has as few
+fingers as its matching allows.
+
+========== ================================================ ===================
+Cell       Fingers                                          Matching
+========== ================================================ ===================
+rf_fet     M1 4 x 12/0.15 um, M2 4 x 6/0.15 um              none needed
+det_pair   MD and MR 2 x 4/1 um each, one dummy at each end D R R D, mirrored
+bb_pair    4 x 240/0.5 um a side, one dummy at each row end ABBA over BAAB,
+                                                            n-tap guard ring
+========== ================================================ ===================
 
 Signal levels
 -------------

@@ -82,8 +82,14 @@ are bench sources changed with `alter`, so the die keeps its mismatch between tr
    finds the threshold code by bisection. Each trial starts 2 mV below the target and ramps up.
 2. The tester holds ibias_mon at 0.9 V and keeps the bias code nearest 10.0 µA.
 3. The threshold search is repeated with the bias code held.
-4. The trimmed threshold (at the baseband pair's gates) and current are measured, and a trim
-   table `trim_table.csv` is written with the codes, the measured values and the status.
+4. The trimmed threshold and current are measured with both codes held, and a trim table
+   `trim_table.csv` is written with the codes, the measured values and the status.
+
+The tester reads only dout, the level that it drives across test_p and test_n, and the current
+into ibias_mon. The threshold is the driven differential level at which dout toggles, taken as
+the middle of the last bisection bracket of 0.01 mV. The benches also print ref − det at the
+baseband pair's gates beside it as a cross-check (`threshold.gate_mv`), which agreed with the
+pin level within about 20 µV in the threshold runs.
 
 A trial counts only when ngspice reports no error, the analysis ran at 27 °C, a new plot was
 made and its time vector reaches the stop time. dout reads 0 below 10 % of vdd and 1 above
@@ -104,6 +110,14 @@ failed is on the pending list.
 | `make demo` | installs the Python packages, trims one die and runs the chain at typical, and prints the codes and the recovered bits (about 30 minutes) |
 | `make test` | what CI runs: the unit tests, then `signoff run` on each configuration in `signoff/`, then `signoff/pending` |
 | `signoff sim signoff/jorwen.toml BENCH --corner tt` | one bench at one corner while designing |
+| `make layout` | draws rf_fet, det_pair and bb_pair with Magic into `build/layout/` (`make test` does this first) |
+| `make pictures` | redraws the layout pictures `doc/layout_*.png` with KLayout |
+| `make step-check` | compares the chain's time-step setting with fixed steps and writes [doc/step_check.rst](doc/step_check.rst) (about 7 minutes) |
+| `make crossings` | runs each block's bench at the crossings of the supply, temperature and passive ranges and writes [doc/crossings.rst](doc/crossings.rst) |
+| `make chain-mismatch` | runs the chain on three fixed mismatch seeds at tt and at ss_cold and writes [doc/chain_mismatch.rst](doc/chain_mismatch.rst) (about 30 minutes on 8 cores) |
+| `make bias-shift` | records the trip before and after the bias trim on the 20 samples at ss_cold and ff_hot in [doc/bias_shift.rst](doc/bias_shift.rst) |
+
+The records made by the last five targets are generated, committed, and never run in CI.
 
 The benches are in `benches/`. The plain decks `s11`, `rf_gain` and `startup` instantiate the
 macro from `benches/macro.inc`. The others (`rf_stab`, `bias_loop`, `bias_dc`, `bb_ac`, `cmp_dc`
