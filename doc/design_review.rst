@@ -2,10 +2,12 @@ Design review
 =============
 
 The plan was reviewed before design work by reading and hand calculation, and a
-second reading of the plan added three cases (S1 to S3). Each row gives the failing
-case, its severity, the fix built into the design and what covers it. "Pending" means
-the covering test does not exist yet or has not been run, and the reason is given. Every
-figure comes from the schematic, in the bench that the row names.
+second reading of the plan added three cases (S1 to S3). The first cut of the whole chain
+was reviewed again by reading its netlists, benches and trim, which added C1 to C5. Each
+row gives the failing case, its severity, the fix built into the design and what covers
+it. "Pending" means the covering test does not exist yet or has not been run, and the
+reason is given. Figures of R and S rows come from the schematic, and figures of C rows
+name their netlist, in the bench or record that the row names.
 
 .. list-table::
    :header-rows: 1
@@ -44,8 +46,10 @@ figure comes from the schematic, in the bench that the row names.
      - Medium
      - The threshold search is repeated with the bias code held, then verified. DAC step
        0.19 to 0.20 mV.
-     - ``threshold`` prints the trip before and after the bias trim; unit test
-       ``offset_follows_bias`` ends within one step.
+     - ``make bias-shift`` records the trip before and after the bias trim on the 20 samples
+       at ss_cold and ff_hot (doc/bias_shift.rst, schematic: shifts up to 0.081 mV, every die
+       within 0.184 mV after the second search); unit test ``offset_follows_bias`` ends within
+       one step.
    * - R5
      - The bit error rate had no margin and ignored the residue of the preceding bits.
      - Medium
