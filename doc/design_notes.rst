@@ -42,8 +42,10 @@ Chain time with drawn fingers
    and M2 4 fingers of 6 um, which extract as 8 devices. The bias copies keep those finger
    widths and so carry a quarter of the stage current, and ib_rf was raised from 10 to
    59.4 uA (297 mirror units) to keep 250 uA in the stage at tt. The block then draws about
-   309 uA at tt against its 300 uA budget, and the supply about 89 uW more. Six fingers a
-   device would have met the block budget at 292 uA, but with four more extracted devices.
+   309 uA at tt against its 300 uA budget. Six fingers a device would have met the block
+   budget at 292 uA, but with four more extracted devices. In the chain at tt, with rf_fet
+   extracted, the supply rose from 599 to 686 uW, and the run took 1643 s against 1633 s for
+   the narrow-finger schematic run the same day on the same machine.
 
 Drain coupled back to the cascode node
    In the first drawing the source and drain stripes of M2 carried met1 over their whole
