@@ -254,3 +254,11 @@ Device names in the start-up deck
    MD's devices once at the top of its control block and shifts each of them, so a pair
    drawn with more fingers changes that one line. A device reference built as
    ``@{$name}[delvto]`` is not expanded by ngspice, so the list holds whole references.
+
+Unsettled dout with the short trial
+   In the first clean-clone run with the 2 us settling, two of the 180 threshold dies failed
+   (tt sample 15 at 27 C and ff_hot sample 14 at 70 C): a level a few microvolts from the trip
+   left dout at 0.58 and 0.71 V, between the logic levels, when the trial ended. Such a trial
+   now runs once more with 8 us of settling, and the die fails only if dout is still between
+   the levels. Both dies then trimmed and met their rows (``signoff sim`` on 15 and 14 samples).
+

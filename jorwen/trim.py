@@ -36,6 +36,9 @@ HOLD_LOW = 0.5e-6
 RAMP = 1e-6
 SETTLE = 2e-6
 TRIAL_STOP = HOLD_LOW + RAMP + SETTLE
+# A level within microvolts of the trip can leave dout between the logic levels after the short
+# settling, so such a trial is run once more with this settling before it fails the die.
+LONG_SETTLE = 8e-6
 TRIAL_STEP = 0.2e-6
 CURRENT_STOP = 1e-6
 
@@ -44,6 +47,10 @@ TABLE_FIELDS = ["die", "thr_code", "bias_code", "threshold_mv", "current_ua", "s
 
 class TrimError(RuntimeError):
     """The die fails the trim and gets no table."""
+
+
+class UnsettledError(TrimError):
+    """dout ended the trial between the logic levels."""
 
 
 @dataclasses.dataclass
@@ -126,7 +133,7 @@ class Tester:
             return 0
         if value > 0.9 * vdd:
             return 1
-        raise TrimError(f"trial {self.trials}: dout at {value:.3f} V is neither 0 nor 1")
+        raise UnsettledError(f"trial {self.trials}: dout at {value:.3f} V is neither 0 nor 1")
 
     def read_gates(self, trial):
         if not self.probe_gates:
@@ -167,12 +174,20 @@ class Tester:
         """
         key = (round(start_mv, 6), round(level_mv, 6), self.state())
         if key not in self.known:
-            start, level = start_mv * 1e-3, level_mv * 1e-3
-            self.die.set_test_input([(0.0, start), (HOLD_LOW, start), (HOLD_LOW + RAMP, level),
-                                     (TRIAL_STOP, level)])
-            trial = self.run(TRIAL_STOP, TRIAL_STEP)
-            self.known[key] = (self.read_dout(trial), self.read_gates(trial))
+            try:
+                self.known[key] = self.settled_trial(start_mv, level_mv, SETTLE)
+            except UnsettledError as error:
+                self.report(f"  {error}; running it again with {LONG_SETTLE * 1e6:.0f} us of settling")
+                self.known[key] = self.settled_trial(start_mv, level_mv, LONG_SETTLE)
         return self.known[key]
+
+    def settled_trial(self, start_mv, level_mv, settle):
+        start, level = start_mv * 1e-3, level_mv * 1e-3
+        stop = HOLD_LOW + RAMP + settle
+        self.die.set_test_input([(0.0, start), (HOLD_LOW, start), (HOLD_LOW + RAMP, level),
+                                 (stop, level)])
+        trial = self.run(stop, TRIAL_STEP)
+        return self.read_dout(trial), self.read_gates(trial)
 
     def rising_trial(self, level_mv):
         """Approach the level from DROP_MV below."""

@@ -81,6 +81,8 @@ class FakeDie:
             vectors["gate_diff"] = np.full(50, math.nan)
         elif faulty and self.fault == "dout_mid":
             vectors["dout"] = np.full(50, self.vdd / 2)
+        elif self.fault == "slow_toggle" and abs(final_mv - rising) < 0.05 and stop < 5e-6:
+            vectors["dout"] = np.full(50, self.vdd / 2)
         elif faulty and self.fault == "nan_current":
             vectors["monitor"] = np.full(50, math.nan)
         elif faulty and self.fault == "temperature":

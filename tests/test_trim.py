@@ -207,3 +207,20 @@ def test_test_input_drives_half_the_level_on_each_pin():
         driven[source.split("@")[1]] = numbers[1::2]
     assert driven["vtp"] == pytest.approx([0.55025, 0.55125], abs=1e-9)
     assert driven["vtn"] == pytest.approx([0.54975, 0.54875], abs=1e-9)
+
+
+def test_unsettled_trial_runs_again_with_longer_settling():
+    die = FakeDie(offset_mv=0.4, fault="slow_toggle")
+    tester = Tester(die, report=lambda text: None)
+    tester.set_thr_code(20)
+    trip = tester.measure_rising_trip(TARGET_MV, 0.6)
+    assert trip.level_mv == pytest.approx(0.4 + 11.5 * 0.2, abs=0.011)
+    assert tester.trials > len(tester.known)
+
+
+def test_unsettled_twice_fails():
+    die = FakeDie(offset_mv=0.4, fault="dout_mid", fault_after=0)
+    tester = Tester(die, report=lambda text: None)
+    with pytest.raises(TrimError, match="neither 0 nor 1"):
+        tester.rising_trial(TARGET_MV)
+    assert tester.trials == 2
