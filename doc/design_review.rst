@@ -39,7 +39,8 @@ name their netlist, in the bench or record that the row names.
      - High
      - Common-gate cascode M2 with its gate decoupled on the core, and an on-core damping
        resistor on rf_load.
-     - ``rf_stab`` at every corner on the schematic; extracted runs are pending (no layout yet).
+     - ``rf_stab`` at every corner with rf_fet extracted (mu_min 1.026 to 1.036 in the
+       clean-clone run).
    * - R4
      - The bias trim changes the baseband gain and so moves the comparator's share of the
        threshold after the threshold code was found.
@@ -78,16 +79,16 @@ name their netlist, in the bench or record that the row names.
      - Code 0 gives the highest threshold, and dout is held low until ready and a hold time
        after it.
      - ``startup`` prints ``dout_peak_v`` with the nominal codes, with the detector pair shifted
-       by 5 mV either way and with every pin low; the project's row holds it under 0.17 V. The
-       window starts when the supply reaches vdd. During the ramp dout reaches 0.29 V at ff_hot
-       with vdd near 0.53 V, which is printed apart as ``dout_ramp_peak_v``.
+       by 5 and 9 mV either way and with every pin low; the project's row holds it under 0.17 V.
+       The window starts at the comparator's release (C3). During the ramp dout reaches 0.29 V
+       at ff_hot with vdd near 0.53 V, which is printed apart as ``dout_ramp_peak_v``.
    * - R9
      - The simulation budget was set on the schematic and ignored the extracted devices.
      - Medium
      - The chain lets the truncation error set the step, so the carrier-off bits cost little.
-     - ``chain`` prints ``chain_seconds``: 1518 s at tt on the schematic, so the 10 minute
-       budget is not met and stays on the pending list. The fault is aimed at the short
-       ``startup`` bench.
+     - ``chain`` prints ``chain_seconds``: 1677 to 1770 s a corner with the core extracted, so
+       the budget (now 27 minutes, C1) is not met and stays on the pending list. The faults are
+       aimed at the short ``startup`` bench and at det_pair's LVS.
    * - R10
      - A strong input drives the detector to the negative peak and needs about 5 us to recover.
      - Noted
@@ -113,3 +114,50 @@ name their netlist, in the bench or record that the row names.
      - Every bench trims at 1.8 V and 27 C, holds the codes, and then sets the corner's supply
        and temperature.
      - ``chain``, ``threshold`` and ``bias`` (``move_to_corner`` in ``jorwen/benches.py``).
+   * - C1
+     - Every drawn finger is a device in the extracted netlist, so the cells drawn with their
+       schematic fingers (bb_pair 384, rf_fet 48) make the chain about 3.2 times slower and
+       time out.
+     - High
+     - rf_fet is drawn as 4 + 4 fingers, det_pair as 2 + 2 with two dummies and bb_pair as
+       4 + 4 with four dummies (8, 6 and 12 extracted devices). Ten devices that stood only for
+       mismatch or length elsewhere were merged. The bias copy of M1 keeps the finger width
+       and carries 59.4 uA.
+     - ``chain`` prints ``chain_seconds`` at every corner on the extracted cells (1677 to
+       1770 s in the clean-clone run on 8 busy cores, over the 1620 s budget, so ``chain_time``
+       stays pending); the README gives each cell's extracted device count.
+   * - C2
+     - CI used about 195 core-minutes, most of it in the 176 threshold runs of 71 trials and the
+       four chains.
+     - High
+     - The threshold trial is 0.5 us low, a 1 us ramp and 2 us of settling at a 0.2 us step,
+       with a narrower verify window, no repeat of a known trial and the search started from
+       the untrimmed trip. The record of the trip before and after the bias trim moved to
+       ``make bias-shift``.
+     - The clean-clone ``.ci/run`` with its user CPU time in the README (threshold runs of 31 to
+       37 trials and 10 to 21 s a die there).
+   * - C3
+     - The start-up row read dout in fixed windows, which missed the comparator's release or
+       saw only a few microseconds after it.
+     - Medium
+     - dout is read from the last rise of the comparator's release node to 20 us after it,
+       after the ramp and after en rises, in a 170 us transient. A case with no release, or
+       too little time after it, gives vdd and fails the row.
+     - ``startup`` at every corner with MD shifted by 5 mV and by 9 mV (3 sigma of the drawn
+       pair) either way and with every pin low: ``dout_peak_v`` at most 4e-5 V, release 9 to 36 us
+       after the start of each phase.
+   * - C4
+     - The trim decided on ref - det at the baseband pair's gates, which a tester cannot reach.
+     - Medium
+     - The trip point is the differential level that the tester drives across test_p and
+       test_n when dout toggles. The benches print ref - det beside it as a cross-check.
+     - Unit tests ``trim_reads_the_pin_level_not_the_gates``, ``table_holds_the_pin_level`` and
+       ``trim_needs_no_inner_node``; ``threshold`` prints ``trip_mv`` and ``gate_mv``, which
+       agree within about 20 uV.
+   * - C5
+     - The chain's step control reads the detected amplitude low, and its comment claimed 2 %.
+     - Medium
+     - The comment beside the setting gives the measured error, 6.6 % low against a fixed step
+       of 1/48 of the carrier cycle, which is on the safe side for bit errors.
+     - ``make step-check`` (doc/step_check.rst, schematic at tt: -6.60 % for the chain's
+       setting, -0.57 % for a step of 1/24 cycle).
