@@ -262,3 +262,20 @@ Unsettled dout with the short trial
    now runs once more with 8 us of settling, and the die fails only if dout is still between
    the levels. Both dies then trimmed and met their rows (``signoff sim`` on 15 and 14 samples).
 
+Crossings
+---------
+
+Crossing record read the summary line
+   The first ``make crossings`` read its figures from the one-line summary that ``signoff sim``
+   prints, which shortens vectors to ranges and long lists to "and 3 more", so 15 bench runs
+   gave no figures. The record now reads each deck's own ngspice log, copied before the next
+   crossing of the same bench empties the run folder.
+
+DAC range at 1.9 V and 0 C
+   ``cmp_dc`` gives trip points of +5.89 and -5.87 mV at codes 0 and 63 at ff, 1.9 V and 0 C,
+   and +5.90 and -5.92 mV at ss there, against the plan's range of 6 mV either way. The step
+   follows U_T, so it is smallest when cold, and the higher supply lowers it a little more.
+   Every row holds at these crossings. The range is only used at the trim, at 1.8 V and 27 C,
+   where it is -6.12 to +6.11 mV, so the DAC was not changed and the case stays on the pending
+   list.
+

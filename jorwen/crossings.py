@@ -40,27 +40,31 @@ BUDGETS = {
     "bias_dc.range_high_pct": (30, None),
 }
 
-FIGURES_LINE = re.compile(r"^(\w+) (\w+): (.*)$")
-ROW_LINE = re.compile(r"^row (\w+), (\w+): (.*)$")
+FIGURE_LINE = re.compile(r"^(\w+)\s*=\s*(\S+)")
+ROW_LINE = re.compile(r"^row (\w+), (\w+)[^:]*: (.*)$")
 
 
-def parse_output(bench, corner, text):
-    """Figures and row verdicts that signoff sim printed for one bench at one corner."""
-    figures, rows = {}, {}
+def parse_figures(bench, log):
+    """Every figure a deck printed in its ngspice log, the last value of each name."""
+    figures = {}
+    for line in log.splitlines():
+        match = FIGURE_LINE.match(line.strip())
+        if match:
+            try:
+                figures[f"{bench}.{match.group(1)}"] = float(match.group(2))
+            except ValueError:
+                raise ValueError(f"unreadable figure: {line.strip()}") from None
+    return figures
+
+
+def parse_rows(text):
+    """Row verdicts that signoff sim printed."""
+    rows = {}
     for line in text.splitlines():
-        line = line.strip()
-        match = FIGURES_LINE.match(line)
-        if match and match.group(1) == bench and match.group(2) == corner:
-            for item in match.group(3).split(","):
-                name, _, value = item.strip().partition("=")
-                if not value:
-                    raise ValueError(f"unreadable figure '{item.strip()}' in: {line}")
-                figures[f"{bench}.{name}"] = float(value)
-            continue
-        match = ROW_LINE.match(line)
+        match = ROW_LINE.match(line.strip())
         if match:
             rows[match.group(1)] = (match.group(2) == "met", match.group(3))
-    return figures, rows
+    return rows
 
 
 def judge_budget(name, value):
@@ -90,8 +94,14 @@ def simulate(bench, corner):
     text = result.stdout + result.stderr
     log = CONFIG.parent / f"{bench}.{corner}.log"
     log.write_text(text)
+    # Keep the deck's own log, because the next crossing of this bench empties its folder.
+    run_log = Path(f"build/signoff/{CONFIG.stem}.sim.{bench}/spec/{bench}/{corner}/run.log")
+    if not run_log.exists():
+        return bench, corner, {}, {}, f"no run log {run_log}"
+    deck_log = run_log.read_text(errors="replace")
+    (CONFIG.parent / f"{bench}.{corner}.run.log").write_text(deck_log)
     try:
-        figures, rows = parse_output(bench, corner, text)
+        figures, rows = parse_figures(bench, deck_log), parse_rows(text)
     except ValueError as error:
         return bench, corner, {}, {}, f"unreadable output: {error}"
     if result.returncode != 0 or not figures:

@@ -1,39 +1,48 @@
-"""Crossing record: reading signoff sim's output and judging budgets."""
+"""Crossing record: reading the deck's log and signoff sim's rows, judging budgets."""
 
 import pytest
 
-from jorwen.crossings import judge_budget, parse_output
+from jorwen.crossings import judge_budget, parse_figures, parse_rows
 
-OUTPUT = """\
+DECK_LOG = """\
+t_out               =  2.515620e-05
+idd_avg             =  -4.661581e-05 from=  1.100000e-05 to=  1.208140e-05
+latency_us = 1.5620000000e-01
+hyst_mv = 3.3577000000e-01
+Note: Simulation executed from .control section
+"""
+
+SIM_OUTPUT = """\
 bias_loop ss_1v9_0c: imon_ua=10.953, loop_gain_db=-8.5815, loop_dc_db=-8.5816
 row bias_loop, met: -8.581474 dB (at most -3) at ss_1v9_0c
+row s11, met on the schematic: -15.41458 dB (at most -7) at ss_1v9_0c
 Not a sign-off. Configured netlists; runs in build/signoff/crossings.sim.bias_loop/spec
 """
 
 
-def test_figures_and_rows():
-    figures, rows = parse_output("bias_loop", "ss_1v9_0c", OUTPUT)
-    assert figures == {"bias_loop.imon_ua": 10.953, "bias_loop.loop_gain_db": -8.5815,
-                       "bias_loop.loop_dc_db": -8.5816}
-    assert rows["bias_loop"][0] is True
+def test_figures_from_the_deck_log():
+    figures = parse_figures("cmp_dc", DECK_LOG)
+    assert figures["cmp_dc.latency_us"] == pytest.approx(0.1562)
+    assert figures["cmp_dc.hyst_mv"] == pytest.approx(0.33577)
+    assert figures["cmp_dc.idd_avg"] == pytest.approx(-4.661581e-05)
 
 
-def test_missed_row_is_not_met():
-    text = OUTPUT.replace("row bias_loop, met:", "row bias_loop, missed:")
-    _, rows = parse_output("bias_loop", "ss_1v9_0c", text)
-    assert rows["bias_loop"][0] is False
-
-
-def test_other_corner_is_ignored():
-    figures, _ = parse_output("bias_loop", "ff_1v9_0c", OUTPUT)
-    assert figures == {}
+def test_last_value_of_a_name_wins():
+    figures = parse_figures("cmp_dc", "hold_us = 1.0\nhold_us = 2.0\n")
+    assert figures["cmp_dc.hold_us"] == 2.0
 
 
 def test_garbled_figure_fails():
-    with pytest.raises(ValueError):
-        parse_output("bias_loop", "ss_1v9_0c", "bias_loop ss_1v9_0c: imon_ua=abc")
     with pytest.raises(ValueError, match="unreadable"):
-        parse_output("bias_loop", "ss_1v9_0c", "bias_loop ss_1v9_0c: imon_ua")
+        parse_figures("cmp_dc", "hyst_mv = abc\n")
+
+
+def test_rows_met_and_missed():
+    rows = parse_rows(SIM_OUTPUT)
+    assert rows["bias_loop"][0] is True
+    assert rows["s11"][0] is True
+    rows = parse_rows(SIM_OUTPUT.replace("row bias_loop, met:", "row bias_loop, missed:"))
+    assert rows["bias_loop"][0] is False
 
 
 def test_budget_edges_both_ways():
