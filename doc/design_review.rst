@@ -157,7 +157,8 @@ name their netlist, in the bench or record that the row names.
    * - C5
      - The chain's step control reads the detected amplitude low, and its comment claimed 2 %.
      - Medium
-     - The comment beside the setting gives the measured error, 6.6 % low against a fixed step
-       of 1/48 of the carrier cycle, which is on the safe side for bit errors.
-     - ``make step-check`` (doc/step_check.rst, schematic at tt: -6.60 % for the chain's
-       setting, -0.57 % for a step of 1/24 cycle).
+     - The comment beside the setting gives the measured error, 6.6 to 6.9 % low against a
+       fixed step of 1/48 of the carrier cycle, which is on the safe side for bit errors.
+     - ``make step-check`` (doc/step_check.rst, schematic with the drawn finger counts at tt:
+       -6.85 % for the chain's setting, -0.59 % for a step of 1/24 cycle; -6.60 % and -0.57 %
+       on the schematic before the fingers changed).

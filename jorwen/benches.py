@@ -138,8 +138,8 @@ def chain(setting):
     report(f"pattern {''.join(map(str, sent))} at -40 dBm, {stop * 1e6:.0f} us of transient")
     # Let the truncation error set the step, so the carrier-off bits cost almost nothing.
     # trtol=3 takes about 10 points a carrier cycle and reads the detected amplitude of a 1.3 us
-    # burst 6.6 % low against a fixed step of 1/48 of the cycle (make step-check), which is on the
-    # safe side for bit errors.
+    # burst 6.6 to 6.9 % low against a fixed step of 1/48 of the cycle (make step-check), which is
+    # on the safe side for bit errors.
     die.set_option(f"trtol={CHAIN_TRTOL}")
     sim_start = clock.time()
     trial = die.tran(stop, step=CHAIN_STEP, max_step=CHAIN_STEP, report_progress=True)
