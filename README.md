@@ -24,36 +24,80 @@ Every block is one SPICE subcircuit in `spice/`, on the kit's devices only.
 
 ## Results
 
-Every figure below comes from the schematic, with junction areas and estimated wire loads,
-because no layout has been drawn yet. The figures come from `make test` (`signoff run
-signoff/jorwen.toml`, which ended SIGNOFF OPEN) in a clean clone on 2026-12-21, with the bench
-named in the last column, and each is the worst value of its run. The limits are the
-specification's. The four chain runs shared 8 cores with the 180 threshold samples, so their
-times are upper bounds. `s11` runs at the nominal bias code 10 without a trim, so its stage
-current follows the corner (201 to 332 µA), while `chain` trims first. The threshold and bias
-rows run at tt, ss_cold and ff_hot only, as the locked rows say.
+The figures below come from `.ci/run` (`make test`) in a clean clone of commit 1755c37 on
+2026-12-22, with an empty HOME and a copy of the shared documents beside it. `signoff run
+signoff/jorwen.toml` ended SIGNOFF OPEN, with only the model rows open. Each figure is the worst
+value of its run, from the bench named in the last column. The three drawn cells (rf_fet,
+det_pair and bb_pair) are simulated from their extracted netlists, with capacitance only, and
+the rest of the macro from its schematic with junction areas and estimated wire loads between
+blocks. The limits are the specification's. The four chain runs shared 8 cores with the 180
+threshold runs. `s11` runs at the nominal bias code 10 without a trim, so its stage current
+follows the corner (197 to 347 µA), while `chain` trims first. The threshold and bias rows run at
+tt, ss_cold and ff_hot only, as the locked rows say.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | Limit | Run |
 |---|---|---|---|---|---|---|
 | ook_typical, ook_corners: `chain.bit_errors` | 0 | 0 | 0 | 0 | 0 | `chain` |
-| power: `chain.supply_uw` (µW) | 599 | 501 | 600 | 725 | 900 at tt | `chain` |
-| `chain.rise_us`, `chain.fall_us` (µs) | 0.19, 0.71 | 0.21, 0.80 | 0.22, 0.71 | 0.19, 0.58 | (budget 2) | `chain` |
-| `chain.eye_margin_mv` (mV) | 2.04 | 2.00 | 2.09 | 2.06 | | `chain` |
-| `chain.lna_ua` (µA, trimmed bias) | 251 | 223 | 267 | 287 | (design 250 at 27 °C) | `chain` |
-| `chain.chain_seconds` (s, one thread) | 1518 | 1488 | 1530 | 1403 | (budget 600) | `chain` |
-| s11: `s11.s11_db` (dB) | -19.7 | -16.1 | -15.9 | -18.7 | at most -7 | `s11` |
-| rf_stability: `rf_stab.mu_min` | 1.031 | 1.028 | 1.027 | 1.036 | at least 1 | `rf_stab` |
+| power: `chain.supply_uw` (µW) | 686 | 571 | 683 | 858 | 900 at tt | `chain` |
+| `chain.rise_us`, `chain.fall_us` (µs) | 0.24, 0.80 | 0.26, 0.94 | 0.26, 0.85 | 0.23, 0.66 | (budget 2) | `chain` |
+| `chain.eye_margin_mv` (mV) | 1.97 | 1.88 | 1.98 | 2.02 | | `chain` |
+| `chain.lna_ua` (µA, trimmed bias) | 250 | 220 | 262 | 301 | (design 250 at 27 °C) | `chain` |
+| `chain.chain_seconds` (s, one thread) | 1847 | 1874 | 1831 | 1771 | (budget 1620, listed) | `chain` |
+| s11: `s11.s11_db` (dB) | -20.0 | -15.6 | -15.4 | -20.0 | at most -7 | `s11` |
+| rf_stability: `rf_stab.mu_min` | 1.031 | 1.027 | 1.026 | 1.036 | at least 1 | `rf_stab` |
 | bias_loop: `bias_loop.loop_gain_db` (dB) | -8.80 | -8.82 | -8.91 | -8.73 | at most -3 | `bias_loop` |
-| startup_supply: `startup.supply_us` (µs) | 0 | 0.01 | 0 | 0 | at most 10 | `startup` |
-| startup_enable: `startup.enable_us` (µs) | 1.21 | 1.50 | 1.06 | 1.00 | at most 10 | `startup` |
-| startup_dout: `startup.dout_peak_v` (V) | 2e-5 | 1e-5 | 1e-5 | 5e-5 | under 0.17 (own row) | `startup` |
+| startup_supply: `startup.supply_us` (µs) | 0 | 0.33 | 0 | 0 | at most 10 | `startup` |
+| startup_enable: `startup.enable_us` (µs) | 2.34 | 2.77 | 2.42 | 1.93 | at most 10 | `startup` |
+| startup_dout: `startup.dout_peak_v` (V) | 5e-7 | 3e-7 | 7e-7 | 4e-5 | under 0.17 (own row) | `startup` |
 | `startup.dout_ramp_peak_v` (V, during the ramp) | 0.051 | 0.004 | 0.034 | 0.291 | recorded | `startup` |
-| threshold_trimmed: `threshold.error_mv` at 27 °C, worst of 20 | 0.28 | 0.27 | | 0.29 | at most 0.5 | `threshold` |
-| threshold_temperature: `threshold.error_mv` at 0 and 70 °C, worst of 40 | 0.37 | 0.48 | | 0.38 | at most 1.0 | `threshold` |
-| threshold_untrimmed: `threshold.untrimmed_mv`, worst of 20 | 0.96 | 1.00 | | 1.00 | recorded | `threshold` |
+| threshold_trimmed: `threshold.error_mv` at 27 °C, worst of 20 | 0.18 | 0.15 | | 0.19 | at most 0.5 | `threshold` |
+| threshold_temperature: `threshold.error_mv` at 0 and 70 °C, worst of 40 | 0.22 | 0.23 | | 0.27 | at most 1.0 | `threshold` |
+| threshold_untrimmed: `threshold.untrimmed_mv`, worst of 20 | 1.36 | 1.39 | | 1.31 | recorded | `threshold` |
 | bias_trimmed: `bias.error_pct` (%) | 0.13 | 2.66 | | 1.80 | at most 5 | `bias` |
 
+The cells' own configurations judge one row each on the drawn cell alone, from its extracted
+netlist at tt (a mismatch row) or at the four corners.
+
+| Row | Figure | tt | ss_cold | ss_hot | ff_hot | Limit |
+|---|---|---|---|---|---|---|
+| rf_fet: pair_gm | `rf_fet_gm.gm_ms` (mS) | 3.51 | 3.81 | 3.43 | 3.24 | at least 2.7 |
+| det_pair: det_offset | `det_match.offset_mv`, sigma of 100 samples (mV) | 2.71 | | | | at most 1.67 (missed, listed) |
+| bb_pair: bb_offset | `bb_offset.offset_mv`, sigma of 100 samples (mV) | 0.451 | | | | at most 0.5 |
+| bb_pair: bb_offset_20 | the same on 20 samples (mV) | 0.511 | | | | at most 0.5 (missed, listed) |
+
+The whole `.ci/run` took 34 minutes of wall time and 161 core-minutes of user CPU time on 8
+cores (`/usr/bin/time`, 9661 s), against a budget of 180 core-minutes. The chain runs shared the
+machine with the crossing record, so their times are upper bounds. A machine of 2 cores was not
+tried. From the same CPU time it should take about 85 minutes there, within CI's 120.
+
+Capacitance is the only parasitic extracted. With resistance extracted as well (a private run
+at tt, not in CI), the gain from the matched port voltage to rf_load fell from 23.1 to 21.9 dB,
+1.1 dB of it in the 12 µm poly gates of rf_fet, so the detector sees about 1.2 dB less carrier
+than the rows assume.
+
 Rows that are not met or not built yet are listed in `signoff/pending`.
+
+## Layout
+
+The core cells are drawn by the Magic scripts in `layout/` from the kit's device generators, and
+`make layout` writes them to `build/layout/`. Every cell is DRC clean in the kit's KLayout deck
+and in Magic's full rules, and matches its schematic in LVS (Magic and netgen), in its own
+configuration `signoff/CELL.toml`. The figures come from the same clean-clone run.
+
+| Cell | Size (µm) | Extracted devices | Wiring capacitance (fF) | Picture |
+|---|---|---|---|---|
+| rf_fet | 6.54 × 13.99 | 8 | 22.6 | [doc/layout_rf_fet.png](doc/layout_rf_fet.png) |
+| det_pair | 13.42 × 6.42 | 6 | 11.8 | [doc/layout_det_pair.png](doc/layout_det_pair.png) |
+| bb_pair | 11.53 × 487.93 | 12 | 1231.6 | [doc/layout_bb_pair.png](doc/layout_bb_pair.png) (centre of the array) |
+
+![rf_fet](doc/layout_rf_fet.png) ![det_pair](doc/layout_det_pair.png) ![bb_pair, centre of the array](doc/layout_bb_pair.png)
+
+rf_fet holds M1 as 4 fingers of 12/0.15 µm and M2 as 4 fingers of 6/0.15 µm, each device in
+its own substrate ring, with the gates contacted at both ends. det_pair interdigitates MD and MR
+(2 fingers of 4/1 µm each) as D R R D about one centroid, with a grounded dummy at each end.
+bb_pair is a two-dimensional common-centroid array, ABBA over BAAB, of 240/0.5 µm fingers with
+a dummy at each row end and an n-tap guard ring on the pair's well. Of its wiring
+capacitance, 716 fF is the n-well to the substrate.
 
 ## Pins
 
@@ -123,7 +167,8 @@ The benches are in `benches/`. The plain decks `s11`, `rf_gain` and `startup` in
 macro from `benches/macro.inc`. The others (`rf_stab`, `bias_loop`, `bias_dc`, `bb_ac`, `cmp_dc`
 and `det_cw`) hold one block, with bench currents in place of the bias generator. The command benches `chain`,
 `threshold` and `bias` are `python3 -m jorwen.benches NAME`; each trims its die first, then
-holds the codes and moves to the corner's supply and temperature.
+holds the codes and moves to the corner's supply and temperature. The decks `rf_fet_gm`,
+`det_match` and `bb_offset` hold one drawn cell each for its own configuration.
 
 Further documents: [doc/design_review.rst](doc/design_review.rst) (the review of the plan and
 what covers each case) and [doc/design_notes.rst](doc/design_notes.rst) (failures met while
