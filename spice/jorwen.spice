@@ -14,7 +14,8 @@ xbias bias0 bias1 bias2 bias3 ibias_mon ready ib_rf ib_det ib_cm ib_bb ib_dac ib
 + vdd vss bias_gen
 
 * wire load estimates
-* About 0.1 fF/um over the expected route between blocks, until the core is drawn.
+* About 0.1 fF/um over the expected route between blocks. Wiring inside the drawn cells comes
+* from their extraction, and none of these nets lies inside one.
 cw_rf_load rf_load vss 15f
 cw_det det vss 8f
 cw_ref ref vss 8f
