@@ -218,6 +218,19 @@ Chain over its time budget before any cell was drawn
    mirror and raised the hysteresis from 0.33 to 0.42 mV at tt, past the 0.4 mV budget, so the
    five fingers stay.
 
+Gear integration for the chain
+   The step-check burst (1.3 us at -40 dBm, tt) was run with ``method=gear``. At trtol=3 it read
+   ref - det 39 % low against a fixed step of 1/48 cycle and took 96 s against 75 s for the
+   trapezoidal rule, and at trtol=1 it read 15 % low in 145 s. The chain keeps the trapezoidal
+   rule at trtol=3.
+
+Extracted chain still over its time budget
+   With the core extracted (8, 6 and 12 devices) and the ten merged devices, the chain took
+   1677 to 1770 s a corner in one clean-clone run and 1771 to 1874 s in the next, which shared
+   the machine with other runs, against 1620 s. The schematic chain alone took 1633 to 1675 s
+   on this machine, so most of the overrun was there before the cells were drawn. It stays on
+   the pending list.
+
 Trim read a node that a tester cannot reach
    The trip point, the 0.5 mV pass or fail and the table's threshold were ref - det at the
    baseband pair's gates. They are now the differential level that the tester drives across
