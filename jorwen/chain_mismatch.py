@@ -36,16 +36,18 @@ def config_for(corner):
     return path
 
 
-def run_corner(corner, samples):
+def run_corner(corner, samples, reuse=False):
     config = config_for(corner)
-    print(f"chain at {corner}, {samples} mismatch samples", flush=True)
-    result = subprocess.run(["signoff", "sim", str(config), "chain", "--corner", corner,
-                             "--samples", str(samples)], capture_output=True, text=True)
-    (config.parent / f"chain_{corner}.log").write_text(result.stdout + result.stderr)
+    if not reuse:
+        print(f"chain at {corner}, {samples} mismatch samples", flush=True)
+        result = subprocess.run(["signoff", "sim", str(config), "chain", "--corner", corner,
+                                 "--samples", str(samples)], capture_output=True, text=True)
+        (config.parent / f"chain_{corner}.log").write_text(result.stdout + result.stderr)
     folder = Path(f"build/signoff/{config.stem}.sim.chain/spec/chain")
     rows = []
     for sample in range(1, samples + 1):
-        log = folder / f"{corner}_sample_{sample}" / "run.log"
+        # A command bench's printed figures are in its command log.
+        log = folder / f"{corner}_sample_{sample}" / "command.log"
         row = {"corner": corner, "seed": sample, "failure": ""}
         if not log.exists():
             row["failure"] = f"no run log ({log})"
@@ -97,9 +99,12 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m jorwen.chain_mismatch",
                                      description="Run the chain on fixed-seed mismatch samples.")
     parser.add_argument("--samples", type=int, default=SAMPLES)
+    parser.add_argument("--reuse", action="store_true",
+                        help="read the runs already under build/signoff instead of simulating")
     arguments = parser.parse_args(argv)
     with concurrent.futures.ThreadPoolExecutor(max_workers=len(CORNERS)) as pool:
-        batches = list(pool.map(lambda corner: run_corner(corner, arguments.samples), CORNERS))
+        batches = list(pool.map(lambda corner: run_corner(corner, arguments.samples, arguments.reuse),
+                                CORNERS))
     failures = write_record([row for batch in batches for row in batch])
     return 1 if failures else 0
 
