@@ -71,8 +71,12 @@ def kit_header(corner="tt", seed=None, res="typical", cap="typical"):
     return lines
 
 
-def testbench_lines():
-    """The tester around the macro, with every pin driven through a source impedance."""
+def testbench_lines(saves=()):
+    """The tester around the macro, with every pin driven through a source impedance.
+
+    The port and the test inputs also carry small-signal sources, at zero until an AC or noise
+    analysis sets them.
+    """
     pins = " ".join(["vdd", "0", "rf_in", "rf_load", "en", "test_en", "test_p", "test_n"]
                     + THR_PINS + BIAS_PINS + ["ibias_mon", "dout"])
     lines = [
@@ -80,13 +84,14 @@ def testbench_lines():
         "xoff port rf_in rf_load vdd_ld 0 offcore",
         "vsupply vdd 0 dc 1.8",
         "vld vdd vdd_ld dc 0",
-        f"brf port_emf 0 v = v(rf_amp) * v(rf_env) * sin({2 * math.pi * CARRIER_HZ:.10e} * time)",
+        f"brf port_carrier 0 v = v(rf_amp) * v(rf_env) * sin({2 * math.pi * CARRIER_HZ:.10e} * time)",
+        "vrfac port_carrier port_emf dc 0 ac 0",
         "rport port_emf port 50",
         "vrfamp rf_amp 0 dc 0",
         "venv rf_env 0 pwl(0 0 1 0)",
-        f"vtp test_p_drive 0 pwl(0 {VCM_NOMINAL} 1 {VCM_NOMINAL})",
+        f"vtp test_p_drive 0 pwl(0 {VCM_NOMINAL} 1 {VCM_NOMINAL}) ac 0",
         f"rtp test_p_drive test_p {PIN_RESISTANCE}",
-        f"vtn test_n_drive 0 pwl(0 {VCM_NOMINAL} 1 {VCM_NOMINAL})",
+        f"vtn test_n_drive 0 pwl(0 {VCM_NOMINAL} 1 {VCM_NOMINAL}) ac 0",
         f"rtn test_n_drive test_n {PIN_RESISTANCE}",
         "vmon ibias_mon 0 dc 0.9",
         f"cdout dout 0 {DOUT_LOAD}",
@@ -96,11 +101,11 @@ def testbench_lines():
         lines.append(f"r{pin} {pin}_drive {pin} {PIN_RESISTANCE}")
     lines.append(".save " + " ".join(
         f"i({name.split('#')[0]})" if name.endswith("#branch") else f"v({name})"
-        for name in SAVED.values()))
+        for name in list(SAVED.values()) + list(saves)))
     return lines
 
 
-def die_deck(header_lines, netlist=None, root=ROOT):
+def die_deck(header_lines, netlist=None, root=ROOT, saves=()):
     """The whole deck of one die: models, cells, tester."""
     lines = ["* Jorwen die on the tester"]
     lines += header_lines
@@ -109,7 +114,7 @@ def die_deck(header_lines, netlist=None, root=ROOT):
     else:
         lines += [f".include {root / 'spice' / (cell + '.spice')}" for cell in LEAF_CELLS]
     lines += [f".include {root / 'spice' / (cell + '.spice')}" for cell in PARENT_CELLS]
-    lines += testbench_lines()
+    lines += testbench_lines(saves)
     lines.append(".options klu")
     lines.append(".end")
     return lines

@@ -128,6 +128,17 @@ class Session:
             raise NgspiceError(f"vector {name} is empty or complex")
         return np.ctypeslib.as_array(vector.v_realdata, shape=(vector.v_length,)).copy()
 
+    def complex_vector(self, name):
+        info = self.library.ngGet_Vec_Info(name.encode())
+        if not info:
+            raise NgspiceError(f"no vector {name}")
+        vector = info.contents
+        if not vector.v_compdata or vector.v_length <= 0:
+            raise NgspiceError(f"vector {name} is empty or real")
+        pairs = ctypes.cast(vector.v_compdata, ctypes.POINTER(ctypes.c_double))
+        values = np.ctypeslib.as_array(pairs, shape=(2 * vector.v_length,)).copy()
+        return values[0::2] + 1j * values[1::2]
+
     def run_analysis(self, text):
         """Run an analysis and return what a trial needs to judge it."""
         self.reported = -1
