@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LAYOUT_CELLS := rf_fet det_pair bb_pair
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: setup demo unit layout signoff pending test clean step-check crossings chain-mismatch bias-shift pictures FORCE
+.PHONY: setup demo unit layout signoff pending test clean step-check crossings chain-mismatch bias-shift nqs-check pictures plots FORCE
 
 setup:
 	$(PYTHON) -m pip install --quiet numpy pytest
@@ -51,6 +51,9 @@ crossings: setup layout
 chain-mismatch: setup layout
 	$(PYTHON) -m jorwen.chain_mismatch
 
+nqs-check: setup layout
+	$(PYTHON) -m jorwen.nqs_check
+
 # Layout pictures for the README and the datasheet
 # bb_pair is 488 um tall, so only the centre of its array is shown.
 KLAYOUT_PNG := klayout -zz -r layout/png.py
@@ -66,6 +69,14 @@ BIAS_SHIFT_SAMPLES ?= 1-20
 
 bias-shift: setup
 	$(PYTHON) -m jorwen.bias_shift --samples $(BIAS_SHIFT_SAMPLES) --jobs 2 --out doc/bias_shift.rst
+
+# Datasheet plots from the runs recorded under build/
+# Choose some with PLOTS, for example PLOTS=s11,threshold. matplotlib is needed here only.
+PLOTS ?= s11,threshold,ber,detected,chain
+
+plots: setup
+	$(PYTHON) -m pip install --quiet matplotlib
+	$(PYTHON) -m jorwen.plots --only $(PLOTS)
 
 clean:
 	rm -rf build
