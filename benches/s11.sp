@@ -19,5 +19,12 @@ print lna_ua
 sp lin 1 2.45g 2.45g
 let s11_db = db(s_1_1)
 print s11_db
+
+* sweep for the datasheet, written to the run's folder and not printed
+set wr_vecnames
+set wr_singlescale
+sp lin 201 1.5g 3.5g
+let s11_sweep_db = db(s_1_1)
+wrdata s11_sweep.txt s11_sweep_db
 .endc
 .end
