@@ -209,14 +209,15 @@ def write_record(rows, devices):
         "Detector with non-quasi-static channels",
         "=======================================",
         "",
-        "The detector's channel runs at about 0.1 uA a finger, so its quasi-static limit lies far",
-        "below the 2.45 GHz carrier. The det_cw bench was run with `signoff sim` at each corner on",
-        "the cells as signoff/jorwen.toml gives them, with det_pair extracted, once as it stands",
-        f"and once from a variant deck ({DECK}, made from {SOURCE_DECK}). The variant sets",
-        "BSIM4's transient non-quasi-static mode (trnqsmod = 1) with ``alter`` on the kit's",
-        "device inside each finger's subcircuit before the transient, so the mode is in place",
-        "when the circuit is built. It then reads the mode back from every switched device and",
-        "from the gate-bias diode (xmb), which must stay quasi-static.",
+        "MD and MR sit at the gate voltage of a 4/1 um diode that carries 0.2 uA, so the",
+        "quasi-static limit of their channels lies far below the 2.45 GHz carrier. The det_cw",
+        "bench was run with `signoff sim` at each corner on the cells as signoff/jorwen.toml",
+        "gives them, with det_pair extracted, once as it stands and once from a variant deck",
+        f"({DECK}, made from {SOURCE_DECK}). The variant sets BSIM4's transient",
+        "non-quasi-static mode (trnqsmod = 1) with ``alter`` on the kit's device inside each",
+        "finger's subcircuit before the transient, so the mode is in place when the circuit is",
+        "built. After the transient it reads the mode back from every switched device and from",
+        "the gate-bias diode (xmb), which must stay quasi-static.",
         "",
     ]
     if devices:
@@ -260,6 +261,12 @@ def write_record(rows, devices):
             f"     - {verdict(row['qs'])}",
             f"     - {verdict(row['nqs'])}",
         ]
+    ratios = [row[name] for row in rows for name in ("det25_mv_db", "det50_mv_db")]
+    if rows and None not in ratios:
+        lines += ["", f"With the mode on, the detected amplitudes change by {min(ratios):+.1f} to "
+                  f"{max(ratios):+.1f} dB.",
+                  "Note that the mode is BSIM4's single relaxation-time model of the channel",
+                  "charge, which was not checked against measurement here."]
     lines += ["", "Modes read back after the transient:", "",
               ".. list-table::", "   :header-rows: 1", "", "   * - Corner", "     - Device",
               "     - trnqsmod"]
