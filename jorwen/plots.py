@@ -202,7 +202,7 @@ def plot_s11(folder, out):
     axis.axvline(CARRIER_GHZ, color="grey", linestyle=":", linewidth=1, label="2.45 GHz")
     axis.set_xlabel("Frequency (GHz)")
     axis.set_ylabel("S11 (dB)")
-    axis.set_title("Input reflection, s11 bench, extracted cells")
+    axis.set_title("Input reflection, s11 bench, drawn cells extracted")
     axis.legend(loc="lower left", fontsize=8)
     save(fig, out / "plot_s11.png")
 
@@ -223,7 +223,7 @@ def plot_threshold(folder, out):
     axis.set_ylabel("Threshold error (mV)")
     axis.set_xticks(range(1, THRESHOLD_SAMPLES + 1))
     axis.set_ylim(0, TEMPERATURE_LIMIT_MV * 1.15)
-    axis.set_title("Trimmed threshold error at tt, threshold bench")
+    axis.set_title("Trimmed threshold error at tt, 20 mismatch samples, threshold bench")
     axis.legend(loc="upper right", fontsize=8, ncol=2)
     save(fig, out / "plot_threshold.png")
 
