@@ -1,0 +1,754 @@
+Jorwen datasheet
+================
+
+Jorwen is a 2.45 GHz on-off-keyed wake-up receiver macro for SKY130. It lets a sensor-node
+microcontroller sleep until a neighbour calls, and recovers the neighbour's 250 kb/s data at
+-40 dBm from a 50 ohm port within 900 uW. The detector is a cold FET. The carrier drives the
+drain of an nfet_01v8_lvt (MD) that has no drain bias, with its gate held near threshold at
+nanoamps, and a matched replica (MR) sets the reference. The comparator threshold and the bias
+current are trimmed in production through pins.
+
+Design and normal operation
+---------------------------
+
+::
+
+    port ─ Lm ─ rf_in ─ Cb ─ M1/M2 cascode ─ rf_load ─ Ld ─ vdd        (Lm, Ld off-core, Q 8)
+                                               │ Cc
+                                     v_cm ─ Rd ─ MD ─ det ─┐
+                                     v_cm ─ Rd ─ MR ─ ref ─┤  test_p, test_n (test mode)
+                                                           ▼
+                                         bb_amp (pfet pair, poly loads, pole)
+                                                           │ outp, outn ◄── thr_dac (thr0..thr5)
+                                              comparator (hysteresis, hold) ─► dout
+               bias_gen (beta multiplier, start-up, bias0..bias3, ready) feeds every block
+
+In normal operation you hold en high and test_en low, with the codes from the production trim on
+the code pins. The off-core coil Lm and the on-core capacitors match the 50 ohm port to the gate
+of M1. M1 and its cascode M2 amplify the carrier into the tuned load at rf_load, and the coupling
+capacitor Cc brings it to the drain of MD. The channel of MD rectifies the carrier, so det falls
+while MR holds ref at rest. The baseband amplifier takes ref on its positive input and det on its
+negative input, so the detected amplitude ref - det is positive while the carrier is on. The
+threshold DAC moves the comparator's trip point, which is trimmed to 2.5 mV referred to the
+baseband input. dout is high while the carrier is on and low while it is off.
+
+Every block is one SPICE subcircuit in ``spice/``, built on the kit's devices only. Blocks,
+bias currents and signal levels are described in ``doc/blocks.rst``.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 16 66
+
+   * - Pin
+     - Direction
+     - Function
+   * - vdd, vss
+     - supply
+     - 1.7 to 1.9 V and ground
+   * - rf_in
+     - analog input
+     - RF input from the off-core series coil Lm, DC-blocked on the core by Cb
+   * - rf_load
+     - analog
+     - cascode drain of the RF stage, returned to vdd by the off-core load coil Ld
+   * - en
+     - digital input
+     - 1 turns the receiver on, and 0 turns every block off and holds dout low
+   * - test_en
+     - digital input
+     - 1 connects the baseband inputs to test_p and test_n, turns the detectors off and enables
+       ibias_mon
+   * - test_p, test_n
+     - analog input
+     - DC test input, driven by the tester about the nominal v_cm of 0.55 V
+   * - thr0 to thr5
+     - digital input
+     - threshold code, thr5 most significant
+   * - bias0 to bias3
+     - digital input
+     - bias trim code, bias3 most significant
+   * - ibias_mon
+     - analog output
+     - 10 uA copy of the reference current in test mode, into a pin that the tester holds at
+       0.9 V, and off in normal mode
+   * - dout
+     - digital output
+     - recovered data, high while the carrier is on
+
+Logic pins are 1.8 V CMOS and active high.
+
+The threshold code is thr0 + 2 thr1 + 4 thr2 + 8 thr3 + 16 thr4 + 32 thr5. Code 0 gives the
+highest threshold and code 63 the lowest. The DAC step hardly moves with the bias code, because
+it is set by a current ratio and the thermal voltage. The figures below come from ``cmp_dc``, which holds the baseband amplifier, the DAC and the
+comparator with bench bias currents, in the crossing record (``make crossings``,
+``doc/crossings.rst``, drawn cells extracted). They are referred to the baseband input.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Threshold code figure
+     - At the five crossings
+   * - rising trip at code 0
+     - +5.89 to +6.16 mV
+   * - rising trip at code 31
+     - +0.08 to +0.10 mV
+   * - rising trip at code 63
+     - -5.87 to -6.15 mV
+   * - step
+     - 0.187 to 0.195 mV
+   * - hysteresis at code 31
+     - 0.30 to 0.36 mV
+
+The trim lands on codes 13 to 21 in the recorded runs (``doc/bias_shift.rst`` and
+``doc/chain_mismatch.rst``). The benches use code 19 where they need an untrimmed code.
+
+The bias code is bias0 + 2 bias1 + 4 bias2 + 8 bias3, and a higher code gives more current. The
+nominal code is 10, where the trim starts. At the five crossings ``bias_dc`` gives 5.47 to
+8.54 uA into ibias_mon at code 0 and 10.99 to 17.20 uA at code 15 (crossing record, schematic
+bias generator). The recorded trims land on bias codes 4 to 14.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Condition
+     - Value
+   * - Supply (vdd)
+     - 1.7 to 1.9 V
+   * - Temperature
+     - 0 to 70 C
+   * - RF input
+     - 2.45 GHz carrier, on-off keyed at 250 kb/s, from a 50 ohm port through Lm
+   * - Input level
+     - -40 dBm available from the port (6.32 mV peak EMF, 3.16 mV matched port voltage)
+   * - Data pattern
+     - 16-bit pattern 1111 0111 1000 0100 with two idle bits ahead and one behind, so runs of
+       at most four equal bits, carrier edges of 10 ns
+   * - dout load
+     - 0.5 pF
+   * - Logic and test pins
+     - driven through 1 kohm in the benches, test_p and test_n resting at 0.55 V
+   * - ibias_mon
+     - held at 0.9 V by the tester in test mode
+
+The electrical characteristics are taken at four corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - Supply (V)
+     - Temperature (C)
+     - Resistors and capacitors
+   * - tt
+     - tt
+     - 1.8
+     - 27
+     - typical
+   * - ss_cold
+     - ss
+     - 1.7
+     - 0
+     - high
+   * - ss_hot
+     - ss
+     - 1.7
+     - 70
+     - high
+   * - ff_hot
+     - ff
+     - 1.9
+     - 70
+     - low
+
+The shortest benches of each block were also run at five crossings of the ranges (slow and
+cold, fast and hot at low supply, passives against transistors) in ``doc/crossings.rst``. Every
+row is met there. The DAC range at 1.9 V and 0 C is the one open case (see the last section).
+
+Electrical characteristics
+--------------------------
+
+Each transistor figure comes from the clean-clone CI run of commit 1755c37 (``.ci/run``, on
+2026-12-22), which the Run column writes as "CI 1755c37" beside the bench that printed it. Least
+and greatest are taken over the corners that the row runs at, and typical is tt. The threshold
+and bias rows run at tt, ss_cold and ff_hot only. In the Source column, "extracted" means that
+rf_fet, det_pair and bb_pair are simulated from their extracted netlists (capacitance only) and
+the rest of the macro from its schematic, with junction areas and estimated wire loads between
+blocks. "Schematic" means the bench holds no drawn cell, and "model" means the Python model.
+A limit is the specification's unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 8 8 6 14 14 12
+
+   * - Characteristic
+     - Least
+     - Typical
+     - Greatest
+     - Unit
+     - Limit
+     - Run
+     - Source
+   * - Bit errors in the 16-bit pattern at -40 dBm and 250 kb/s, trimmed codes
+     - 0
+     - 0
+     - 0
+     - bits
+     - 0 at tt and at every corner
+     - CI 1755c37, ``chain``
+     - extracted
+   * - Supply power while receiving
+     - 571
+     - 686
+     - 858
+     - uW
+     - at most 900 at tt
+     - CI 1755c37, ``chain``
+     - extracted
+   * - Latency, carrier on to dout at half vdd, mean over the pattern's edges
+     - 0.23
+     - 0.24
+     - 0.26
+     - us
+     - none
+     - CI 1755c37, ``chain``
+     - extracted
+   * - Latency, carrier off to dout at half vdd, mean over the pattern's edges
+     - 0.66
+     - 0.80
+     - 0.94
+     - us
+     - none
+     - CI 1755c37, ``chain``
+     - extracted
+   * - Eye margin, least distance of ref - det from the trip point at the bit centres
+     - 1.88
+     - 1.97
+     - 2.02
+     - mV
+     - none
+     - CI 1755c37, ``chain``
+     - extracted
+   * - RF stage current with the port attached, trimmed bias
+     - 220
+     - 250
+     - 301
+     - uA
+     - none
+     - CI 1755c37, ``chain``
+     - extracted
+   * - S11 at 2.45 GHz through Lm, bias code 10 untrimmed
+     - -20.0
+     - -20.0
+     - -15.4
+     - dB
+     - at most -7
+     - CI 1755c37, ``s11``
+     - extracted
+   * - Least Edwards-Sinsky mu of the RF stage, 0.1 to 10 GHz
+     - 1.026
+     - 1.031
+     - 1.036
+     -
+     - at least 1
+     - CI 1755c37, ``rf_stab``
+     - extracted
+   * - Peak loop gain of the bias reference loop
+     - -8.91
+     - -8.80
+     - -8.73
+     - dB
+     - at most -3
+     - CI 1755c37, ``bias_loop``
+     - schematic
+   * - Threshold error after trim at 27 C, worst of 20 samples
+     - 0.15
+     - 0.18
+     - 0.19
+     - mV
+     - at most 0.5
+     - CI 1755c37, ``threshold``
+     - extracted, mismatch run
+   * - Threshold error at 0 and 70 C with the 27 C codes held, worst of 40
+     - 0.22
+     - 0.22
+     - 0.27
+     - mV
+     - at most 1.0
+     - CI 1755c37, ``threshold``
+     - extracted, mismatch run
+   * - Threshold error before trim, worst of 20 samples
+     - 1.31
+     - 1.36
+     - 1.39
+     - mV
+     - recorded only
+     - CI 1755c37, ``threshold``
+     - extracted, mismatch run
+   * - Bias current error after trim at 27 C
+     - 0.13
+     - 0.13
+     - 2.66
+     - %
+     - at most 5
+     - CI 1755c37, ``bias``
+     - extracted
+   * - Bias settled after the end of a 10 us supply ramp
+     - 0
+     - 0
+     - 0.33
+     - us
+     - at most 10
+     - CI 1755c37, ``startup``
+     - extracted
+   * - Bias settled after en rises
+     - 1.93
+     - 2.34
+     - 2.77
+     - us
+     - at most 10
+     - CI 1755c37, ``startup``
+     - extracted
+   * - Highest dout from its release to 20 us after, no RF
+     - 3e-7
+     - 5e-7
+     - 4e-5
+     - V
+     - at most 0.17, the project's own row
+     - CI 1755c37, ``startup``
+     - extracted
+   * - Highest dout during the supply ramp
+     - 0.004
+     - 0.051
+     - 0.291
+     - V
+     - recorded only
+     - CI 1755c37, ``startup``
+     - extracted
+   * - rf_fet transconductance into its drain at 2.45 GHz and 250 uA
+     - 3.24
+     - 3.51
+     - 3.81
+     - mS
+     - at least 2.7, the cell's own row
+     - CI 1755c37, ``rf_fet_gm``
+     - extracted cell alone
+   * - det_pair offset, sigma of 100 samples at tt
+     -
+     - 2.71
+     -
+     - mV
+     - at most 1.67, the cell's own row (missed)
+     - CI 1755c37, ``det_match``
+     - extracted cell alone
+   * - bb_pair offset, sigma of 100 samples at tt
+     -
+     - 0.451
+     -
+     - mV
+     - at most 0.5, the cell's own row
+     - CI 1755c37, ``bb_offset``
+     - extracted cell alone
+   * - bb_pair offset, sigma of 20 samples at tt
+     -
+     - 0.511
+     -
+     - mV
+     - at most 0.5, the cell's own row (missed)
+     - CI 1755c37, ``bb_offset``
+     - extracted cell alone
+   * - Bit error rate at -40 dBm, with the noise estimate and the worst trimmed threshold
+     - [[MODEL ber least]]
+     - [[MODEL ber typical]]
+     - [[MODEL ber greatest]]
+     -
+     - at most 1e-3
+     - ``model``
+     - model
+   * - Bit error rate at -45 dBm, with the noise estimate
+     - [[MODEL ber_45dbm least]]
+     - [[MODEL ber_45dbm typical]]
+     - [[MODEL ber_45dbm greatest]]
+     -
+     - 1e-3, stretch, gates nothing
+     - ``model``
+     - model
+   * - Model against transistors on ref - det at -40 dBm, CW
+     - [[MODEL agreement_db least]]
+     - [[MODEL agreement_db typical]]
+     - [[MODEL agreement_db greatest]]
+     - dB
+     - at most 1.5
+     - ``model``
+     - model
+   * - RF gain, matched port voltage to detector drain
+     - [[MODEL rf_gain least]]
+     - [[MODEL rf_gain typical]]
+     - [[MODEL rf_gain greatest]]
+     - dB
+     - none
+     - ``model``
+     - model
+   * - Detector conversion, ref - det at -40 dBm, quasi-static
+     - [[MODEL detector_conversion least]]
+     - [[MODEL detector_conversion typical]]
+     - [[MODEL detector_conversion greatest]]
+     - mV
+     - none
+     - ``model``
+     - model
+   * - Baseband gain
+     - [[MODEL bb_gain least]]
+     - [[MODEL bb_gain typical]]
+     - [[MODEL bb_gain greatest]]
+     - dB
+     - none
+     - ``model``
+     - model
+   * - Baseband pole
+     - [[MODEL bb_pole least]]
+     - [[MODEL bb_pole typical]]
+     - [[MODEL bb_pole greatest]]
+     - kHz
+     - none
+     - ``model``
+     - model
+   * - Noise at the baseband input, estimate from .noise without carrier
+     - [[MODEL noise least]]
+     - [[MODEL noise typical]]
+     - [[MODEL noise greatest]]
+     - uV rms
+     - none
+     - ``model``
+     - model, estimate
+   * - Margin of a 0 against the falling trip, in noise sigma (estimate)
+     - [[MODEL margin_0 least]]
+     - [[MODEL margin_0 typical]]
+     - [[MODEL margin_0 greatest]]
+     - sigma
+     - none
+     - ``model``
+     - model, estimate
+   * - Margin of a 1 against the rising trip, in noise sigma (estimate)
+     - [[MODEL margin_1 least]]
+     - [[MODEL margin_1 typical]]
+     - [[MODEL margin_1 greatest]]
+     - sigma
+     - none
+     - ``model``
+     - model, estimate
+   * - Sensitivity, input power at a bit error rate of 1e-3
+     - [[MODEL sensitivity least]]
+     - [[MODEL sensitivity typical]]
+     - [[MODEL sensitivity greatest]]
+     - dBm
+     - none
+     - ``model``
+     - model
+
+The model's figures come from [[MODEL run]]. The noise is an estimate because ngspice's .noise
+analysis runs at the operating point without a carrier, and its devices are silent in a
+transient.
+
+[[MODEL sensitivity paragraph]]
+
+The detector's conversion is stated as quasi-static, which is how the kit's BSIM4 model runs in
+every bench and row above.
+
+[[NQS paragraph]]
+
+Three points bear on the transistor figures.
+
+* The chain lets the truncation error set its time step, which reads the detected amplitude
+  6.85 % low against a fixed step of 1/48 of the carrier cycle (``make step-check``,
+  ``doc/step_check.rst``, schematic at tt). This errs on the safe side for bit errors.
+* Only capacitance is extracted. With resistance extracted as well, in a private run at tt
+  outside CI, the gain from the matched port voltage to rf_load fell from 23.1 to 21.9 dB, 1.1 dB
+  of it in the 12 um poly gates of rf_fet, and S11 improved to -30 dB. The detector then sees
+  about 1.2 dB less carrier than the rows above assume.
+* The chain runs one die without mismatch at each corner. On three fixed mismatch seeds at tt and
+  at ss_cold every die received the pattern without error, with eye margins of 1.95 to 2.10 mV
+  (``make chain-mismatch``, ``doc/chain_mismatch.rst``, drawn cells extracted).
+
+Production trim
+---------------
+
+The trim runs on the tester at 27 C and 1.8 V with no RF, en high and test_en high. In test mode
+the detectors are off and the baseband inputs follow test_p and test_n. The tester drives the
+differential level across test_p and test_n about 0.55 V, drives the code pins, and holds
+ibias_mon at 0.9 V. It reads only dout and the current into ibias_mon. The threshold is the
+driven level at which dout toggles, so no node inside the macro is needed.
+
+The steps run in this order, starting at bias code 10.
+
+1. The threshold code is found by bisection over codes 0 to 63. Each trial holds the test level
+   2 mV below the 2.5 mV target for 0.5 us, ramps it to the target in 1 us, waits 2 us and reads
+   dout. The smallest code whose dout reads 1 at the target is kept, so the rising trip lies
+   within one step below the target.
+2. The current into ibias_mon is measured for bias codes chosen by bisection, and the code
+   nearest 10.0 uA is kept.
+3. The threshold search is repeated with the bias code held, starting from the first code,
+   because the bias trim moves the comparator's share of the threshold.
+4. With both codes held, the rising trip is measured by bisection on the test level down to a
+   bracket of 0.01 mV, and its middle is the threshold. The current is measured again, and the
+   trim table is written.
+
+The shift that step 3 takes out is recorded in ``doc/bias_shift.rst`` (``make bias-shift``,
+schematic). It reached 0.081 mV, and every die ended within 0.184 mV of the target.
+
+The die fails, and gets no table, in any of these cases.
+
+* A trial counts only if ngspice reports no error, the analysis ran at 27 C, a new plot was made
+  and its time vector reaches the stop time. Warnings and notes from ngspice do not fail a trial.
+* dout reads 0 below 10 % of vdd and 1 above 90 %. A trial that ends between the two is run once
+  more with 8 us of settling, and fails the die if dout is still between them.
+* The ibias_mon current must be a finite number between 5 and 20 uA.
+* Even code 63 leaves the trip above the target, or code 0 already trips more than one step
+  (0.2 mV) below it.
+* The bias code at the end of its range leaves the current more than 5 % from 10.0 uA.
+* The verified threshold is more than 0.5 mV from 2.5 mV, or the verified current more than 5 %
+  from 10.0 uA.
+
+A table left from an earlier die is deleted before the trim starts, so a failed die never leaves
+one behind. ``trim_table.csv`` holds one row for each die in the columns below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Column
+     - Contents
+   * - die
+     - name of the die
+   * - thr_code
+     - threshold code, 0 to 63
+   * - bias_code
+     - bias code, 0 to 15
+   * - threshold_mv
+     - verified rising trip at the test pins, in mV, four decimals
+   * - current_ua
+     - verified current into ibias_mon, in uA, four decimals
+   * - status
+     - pass
+
+As an example, die ss_cold_sample4 of the bias-shift record (``make bias-shift``,
+``doc/bias_shift.rst``, schematic) found code 17 first, bias code 13, and code 18 after the
+second search, with a verified threshold of 2.316 mV. The record gives the threshold to three
+decimals and not the current, so its row reads as follows.
+
+::
+
+    die,thr_code,bias_code,threshold_mv,current_ua,status
+    ss_cold_sample4,18,13,2.316,[[TODO-FIGURE current_ua of ss_cold_sample4]],pass
+
+The trim of one simulated die is run with ``python3 -m jorwen.trim --corner tt --out build/trim``.
+
+Off-core network
+----------------
+
+Two coils are placed off the core, on the board or in the package. Each is modelled with a
+series resistance that gives a Q of 8 at 2.45 GHz, and each RF pin carries an estimated pad
+capacitance (``spice/offcore.spice``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Between
+     - Value
+     - Series resistance for Q 8
+   * - Lm, match coil
+     - antenna port and rf_in
+     - 10 nH
+     - 19.2 ohm
+   * - Ld, load coil
+     - vdd and rf_load
+     - 21.3 nH
+     - 41.0 ohm
+   * - pad of rf_in
+     - rf_in and vss
+     - 0.15 pF (estimate)
+     -
+   * - pad of rf_load
+     - rf_load and vss
+     - 0.15 pF (estimate)
+     -
+
+Lm forms an L-match with the on-core shunt capacitor and gate network. Cb on the core blocks DC
+at rf_in, so the antenna side may sit at ground for DC, as the 50 ohm port does in every bench.
+Ld tunes the load of the RF stage and carries its DC current (220 to 301 uA trimmed, CI 1755c37,
+``chain``). Its far end goes to vdd. The benches return Ld to the same ideal supply as the macro, so the impedance of
+a real supply at that end has not been simulated.
+
+With both coils at their nominal values, S11 at 2.45 GHz is -20.0 to -15.4 dB over the four
+corners (CI 1755c37, ``s11``) and -20.8 to -15.1 dB at the crossings (``doc/crossings.rst``),
+against the specification's -7 dB. The tuned load peaks at 2.38 to 2.42 GHz at the crossings
+(``rf_gain``). Ld sets that peak and Lm sets the match. No run has varied either coil, so the
+tolerance and the least Q that keep S11 and the gain in their rows are not known yet
+([[TODO-FIGURE Lm and Ld tolerance and least Q that keep S11 and the gain]]).
+
+A switched-oscillator OOK transmitter is planned to share the antenna port later. rf_in must then
+sit behind a switch, whose resistance and capacitance become part of the match. No switch is in
+the macro or in any bench.
+
+Start-up and mode changes
+-------------------------
+
+The ``startup`` bench ramps vdd from 0 to the corner's supply in 10 us with en high and no RF,
+then takes en low and high again. The reference current is within 2 % of its settled value
+0 to 0.33 us after the end of the ramp and 1.93 to 2.77 us after en rises (CI 1755c37, see the
+table).
+
+The bias generator raises its internal ready signal once its current reaches about half the
+settled value. The comparator holds dout low while en or ready is low and for about 16 us after
+ready rises. The detector pair and the baseband amplifier need up to about 10 us after ready to
+settle from a cold start, and a mismatched pair reads as a carrier until then. In ``cmp_dc`` at
+the crossings the hold lasts 13.0 to 21.0 us. If ready drops, dout falls within 5 to 12 ns and
+is held again for the same time (crossing record).
+
+At the crossings the release of dout came 9.1 to 37.9 us after the end of the supply ramp and
+11.4 to 39.8 us after en rose (``startup``, ``doc/crossings.rst``). The latest release in each
+case is with every pin low, which includes bias code 0 and so the least current. A carrier that
+arrives before the release is not passed to dout. After the release, with no RF, dout stays below
+4e-5 V at every corner with the nominal codes, with MD shifted by 5 mV and by 9 mV either way, and
+with every pin low (CI 1755c37, ``startup``). During the ramp itself the logic has no defined
+levels, and dout reached 0.291 V at ff_hot while vdd was near 0.53 V.
+
+The supply current with en low has not been simulated for the whole macro
+([[TODO-FIGURE supply current with en low]]).
+
+test_en high turns the detectors off, connects test_p and test_n to the baseband inputs and
+turns on the ibias_mon copy. The benches start each run in normal mode from its own operating
+point, so the settling of the detector and baseband after test_en falls has not been simulated
+([[TODO-FIGURE settling time after test_en falls]]).
+
+The code pins are static levels. With code 0 the threshold is at its highest, so pins that are
+still low after reset keep dout low. Codes above 31 put the rising trip below zero (code 31
+trips at +0.08 to +0.10 mV at the crossings), and with such a code dout can be high with no
+carrier. No bench changes a code while en is high in normal mode, so what dout does during a code
+change there is not known. You should load the codes while en is low, so that the hold after en
+rises covers the change.
+
+Layout
+------
+
+The three core cells are drawn by the Magic scripts in ``layout/`` from the kit's device
+generators, and ``make layout`` writes them to ``build/layout/``. Every cell is DRC clean in the
+kit's KLayout deck and in Magic's full rules, and matches its schematic in LVS (Magic and netgen)
+in its own configuration ``signoff/CELL.toml``. The figures below come from CI 1755c37.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Size (um)
+     - Extracted devices
+     - Wiring capacitance (fF)
+     - Picture
+   * - rf_fet
+     - 6.54 x 13.99
+     - 8
+     - 22.6
+     - ``doc/layout_rf_fet.png``
+   * - det_pair
+     - 13.42 x 6.42
+     - 6
+     - 11.8
+     - ``doc/layout_det_pair.png``
+   * - bb_pair
+     - 11.53 x 487.93
+     - 12
+     - 1231.6
+     - ``doc/layout_bb_pair.png`` (centre of the array)
+
+rf_fet holds M1 as 4 fingers of 12/0.15 um and M2 as 4 fingers of 6/0.15 um, each device in its
+own substrate ring, with the gates contacted at both ends. det_pair interdigitates MD and MR
+(2 fingers of 4/1 um each) as D R R D about one centroid, with a grounded dummy at each end.
+bb_pair is a two-dimensional common-centroid array, ABBA over BAAB, of 240/0.5 um fingers with a
+dummy at each row end and an n-tap guard ring on the pair's well. Of its wiring capacitance,
+716 fF is the n-well to the substrate.
+
+.. image:: layout_rf_fet.png
+   :alt: rf_fet layout
+
+.. image:: layout_det_pair.png
+   :alt: det_pair layout
+
+.. image:: layout_bb_pair.png
+   :alt: bb_pair layout, centre of the array
+
+The rest of the macro stays schematic. This covers thr_dac, the comparator and bias_gen, and
+the devices that the parent cells hold around the drawn cells. In rf_stage these are Cb, the gate
+network, the gate-bias mirror, the cascode bias with its decoupling, the damping resistor and the
+enable pull-downs. In the detector they are Cc, Rd, the gate-bias diode and the v_cm generator,
+and in bb_amp the tail mirror, the poly loads, the pole capacitor and the test switches. These
+are simulated with junction areas, and the wiring between blocks with estimated loads of about
+0.1 fF/um over the expected route (``spice/jorwen.spice``). No layout of the whole macro, its
+pads or its supply grid exists yet.
+
+Strong inputs
+-------------
+
+[[OVERLOAD paragraph]]
+
+Curves
+------
+
+.. figure:: plot_ber.png
+   :alt: model bit error rate against input power
+
+   Bit error rate of the model against input power at each corner, with the noise estimate.
+   The run is [[TODO-FIGURE run of plot_ber.png]].
+
+.. figure:: plot_detected.png
+   :alt: detected amplitude against input power
+
+   Detected amplitude ref - det against input power, from the model and from the transistors.
+   The run is [[TODO-FIGURE run of plot_detected.png]].
+
+.. figure:: plot_threshold.png
+   :alt: trimmed threshold error over the mismatch run
+
+   Trimmed threshold error over the mismatch run at 27, 0 and 70 C.
+   The run is [[TODO-FIGURE run of plot_threshold.png]].
+
+.. figure:: plot_s11.png
+   :alt: S11 against frequency
+
+   S11 at the port against frequency.
+   The run is [[TODO-FIGURE run of plot_s11.png]].
+
+.. figure:: plot_chain.png
+   :alt: chain waveform at tt
+
+   One waveform of the chain at tt.
+   The run is [[TODO-FIGURE run of plot_chain.png]].
+
+What is still open
+------------------
+
+These items are on ``signoff/pending``.
+
+* The Python model of gain, threshold error and noise, and its command bench, are not built. So
+  the rows for the bit error rate at -40 dBm and for the model's agreement with the transistors
+  have no value, and neither has the -45 dBm stretch row. The planted circuit fault that must
+  move a model figure waits for the model.
+* det_pair misses its own offset row. The sigma is 2.71 mV on 100 samples of the extracted pair
+  (2.89 mV on 300) against 1.67 mV, so a 5 mV shift covers only 1.7 sigma. The start-up bench
+  therefore also shifts the pair by 9 mV, which is 3 sigma.
+* bb_pair misses its offset row on 20 samples, with 0.511 mV against 0.5 mV. On 100 samples it
+  gives 0.451 mV and on 300 samples 0.393 mV.
+* The make target that records the chain at -30, -20 and -10 dBm is not built, so the strongest
+  input received without errors is not known.
+* The DAC range at 1.9 V and 0 C is -5.87 to +5.89 mV at ss and ff, against 6 mV either way in
+  the design. Every row holds at the crossings, and the trim runs at 1.8 V and 27 C, where the
+  range is -6.12 to +6.11 mV.
+* The extracted chain took 1677 to 1874 s a corner in two clean-clone CI runs on 8 busy cores,
+  against a budget of 27 minutes (1620 s). The schematic alone took 1633 to 1675 s.
+* This datasheet waits for the model's figures and the strong-input record.
