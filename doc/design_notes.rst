@@ -193,10 +193,10 @@ Detector pair mismatch beyond the start-up check
    ``det_offset`` gives a sigma of 2.9 mV over 300 samples against its 1.67 mV limit, so the
    5 mV shift of the start-up bench covers only 1.7 sigma. A copy of the start-up bench
    with both MD fingers shifted by 9 mV either way held dout under 0.06 mV at all four
-   corners on the schematic, and at tt with both pairs extracted. The row stays a miss
-   until the start-up bench shifts the pair by 3 sigma. That bench also names MD by its
-   instance (``xmd``), which no longer exists. The schematic fingers are ``xmd1`` and
-   ``xmd2``, and the extracted fingers are ``x0`` and ``x3``.
+   corners on the schematic, and at tt with both pairs extracted. The start-up bench at
+   first named MD by an instance (``xmd``) that no longer existed after the pair was split
+   into fingers. It now shifts the extracted fingers ``x0`` and ``x3`` by 5 and 9 mV either
+   way, 9 mV being about 3 sigma, and ``det_offset`` stays a listed miss for the pair itself.
 
 Too few samples for the matching rows
    At 20 samples the extracted baseband pair gave 0.511 mV against the 0.5 mV limit, and

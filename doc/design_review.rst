@@ -56,7 +56,15 @@ name their netlist, in the bench or record that the row names.
      - Medium
      - Target 2.5 mV, hysteresis 0.2 to 0.4 mV at every corner (0.29 to 0.37 mV in ``cmp_dc``),
        noise stated at 70 C.
-     - Pending: the model and its bench are not built yet. ``chain`` prints ``eye_margin_mv``.
+     - Unit tests ``two_pole_step_residue``, ``residue_of_a_preceding_one_at_the_sample``,
+       ``margins_use_the_trip_of_the_previous_bit`` and ``slow_detector_leaves_errors``. The
+       ``model`` bench takes the error rate over every bit of the pattern with the fitted
+       detector decay and baseband pole, and prints ``one_margin_sigma`` and
+       ``zero_margin_sigma`` at every corner beside ``chain.eye_margin_mv`` (``signoff sim`` of
+       ``model`` at the four corners, drawn cells extracted: the 0 margin is 28 to 34 sigma
+       and the 1 margin 184 to 291 sigma at -40 dBm). The planted fault
+       ``det_bias_diode_wide`` slows the decay from 0.41 to 2.5 us at tt and gives a rate of
+       0.16.
    * - R6
      - A reset re-reads the header's temperature, so a trim meant for 27 C runs at the row's
        temperature.
@@ -161,4 +169,7 @@ name their netlist, in the bench or record that the row names.
        fixed step of 1/48 of the carrier cycle, which is on the safe side for bit errors.
      - ``make step-check`` (doc/step_check.rst, schematic with the drawn finger counts at tt:
        -6.85 % for the chain's setting, -0.59 % for a step of 1/24 cycle; -6.60 % and -0.57 %
-       on the schematic before the fingers changed).
+       on the schematic before the fingers changed). The ``model`` bench compares the model
+       with a CW transient of the whole macro at a fixed step of 1/24 cycle, and its detector
+       bench runs at the same step (``agreement_db`` 0.007 to 0.08 dB at the four corners in
+       ``signoff sim``, drawn cells extracted).

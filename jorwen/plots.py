@@ -7,6 +7,8 @@ import re
 import sys
 from pathlib import Path
 
+from jorwen.model import CURVE_DBM
+
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
 COLOURS = {"tt": "tab:blue", "ss_cold": "tab:cyan", "ss_hot": "tab:orange", "ff_hot": "tab:red"}
 PLOTS = ["s11", "threshold", "ber", "detected", "chain"]
@@ -22,7 +24,7 @@ BER_LIMIT = 1e-3
 BER_FLOOR = 1e-12
 INPUT_DBM = -40
 MODEL_HEADER = ["power_dbm", "drain_mv", "detected_mv", "ber"]
-MODEL_POWERS = list(range(-50, -29))
+MODEL_POWERS = CURVE_DBM
 WAVE_HEADER = ["time_us", "envelope", "ref_minus_det_mv", "dout_v"]
 
 S11_FOLDER = "build/signoff/jorwen.sim.s11/spec/s11"
@@ -129,10 +131,11 @@ def read_threshold(folder, corner=THRESHOLD_CORNER, temperatures=THRESHOLD_TEMPE
 
 
 def read_model_curve(path):
-    """The model's curve, one row for each dBm from -50 to -30."""
+    """The model's curve, one row for each dBm of the model's range."""
     columns = read_table(path, MODEL_HEADER)
     if columns["power_dbm"] != [float(power) for power in MODEL_POWERS]:
-        raise PlotInputError(f"{path}: power_dbm is not -50 to -30 in steps of 1")
+        raise PlotInputError(f"{path}: power_dbm is not {MODEL_POWERS[0]} to {MODEL_POWERS[-1]} "
+                             "in steps of 1")
     if any(ber < 0 or ber > 1 for ber in columns["ber"]):
         raise PlotInputError(f"{path}: a ber outside 0 to 1")
     return columns

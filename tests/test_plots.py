@@ -92,8 +92,8 @@ def test_threshold_run_without_the_figure_fails(tmp_path):
 
 def test_model_curve_from_the_case():
     curve = plots.read_model_curve(CASES / "model_curve.csv")
-    assert curve["power_dbm"][0] == -50 and curve["power_dbm"][-1] == -30
-    assert len(curve["ber"]) == 21
+    assert curve["power_dbm"][0] == -50 and curve["power_dbm"][-1] == -36
+    assert len(curve["ber"]) == 15
     row = curve["power_dbm"].index(-40)
     assert curve["detected_mv"][row] == pytest.approx(3.922)
     assert curve["drain_mv"][row] == pytest.approx(6.0)
@@ -101,10 +101,10 @@ def test_model_curve_from_the_case():
 
 @pytest.mark.parametrize("change, message", [
     (lambda lines: [lines[0], "power_dbm,detected_mv,drain_mv,ber"] + lines[2:], "header"),
-    (lambda lines: lines[:5] + lines[6:], "-50 to -30"),
-    (lambda lines: lines[:-1] + ["-30,18.97,33.33,1.5"], "outside 0 to 1"),
-    (lambda lines: lines[:-1] + ["-30,18.97,33.33"], "columns"),
-    (lambda lines: lines[:-1] + ["-30,18.97,nan,0"], "not a finite number"),
+    (lambda lines: lines[:5] + lines[6:], "-50 to -36"),
+    (lambda lines: lines[:-1] + ["-36,18.97,33.33,1.5"], "outside 0 to 1"),
+    (lambda lines: lines[:-1] + ["-36,18.97,33.33"], "columns"),
+    (lambda lines: lines[:-1] + ["-36,18.97,nan,0"], "not a finite number"),
 ])
 def test_garbled_model_curve_fails(tmp_path, change, message):
     lines = (CASES / "model_curve.csv").read_text().splitlines()
