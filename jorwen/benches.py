@@ -14,6 +14,8 @@ from jorwen.trim import (BIAS_START, STEP_MV, TARGET_MV, TRIM_SUPPLY, TRIM_TEMPE
                          TrimError, write_table)
 
 PORT_EMF_PEAK = 6.32e-3  # -40 dBm available from 50 ohm
+PORT_OHMS = 50.0
+CHAIN_DBM = -40.0
 NOMINAL_THR_CODE = 19
 UNTRIMMED_WINDOW_MV = 1.6
 UNTRIMMED_RESOLUTION_MV = 0.025
@@ -22,6 +24,7 @@ HYSTERESIS_WINDOW_MV = 1.0
 CHAIN_LEAD = 1e-6
 CHAIN_STEP = 20e-9
 CHAIN_TRTOL = 3
+WAVE_SPACING = 10e-9
 
 
 def environment():
@@ -123,8 +126,34 @@ def bias(setting):
     figure("error_pct", abs(current - 10.0) / 10.0 * 100)
 
 
+def chain_input():
+    """Available input power in dBm and the port's peak EMF in volts."""
+    text = os.environ.get("JORWEN_CHAIN_DBM")
+    # Keep the rounded EMF when the variable is unset, so the CI run stays as it was.
+    if text is None:
+        return CHAIN_DBM, PORT_EMF_PEAK
+    try:
+        dbm = float(text)
+    except ValueError:
+        dbm = math.nan
+    if not math.isfinite(dbm):
+        raise TrimError(f"JORWEN_CHAIN_DBM={text!r} is not a power in dBm")
+    return dbm, math.sqrt(8 * PORT_OHMS * 1e-3 * 10 ** (dbm / 10))
+
+
+def write_wave(path, time, carrier, difference, dout):
+    """Envelope, ref - det and dout for plotting, at most one row per WAVE_SPACING."""
+    kept = bits.decimate(time, WAVE_SPACING)
+    moments, levels = zip(*carrier)
+    columns = np.column_stack([time[kept] * 1e6, np.interp(time[kept], moments, levels),
+                               difference[kept] * 1e3, dout[kept]])
+    np.savetxt(path, columns, fmt=["%.6f", "%.4f", "%.6g", "%.6g"], delimiter=",",
+               header="time_us,envelope,ref_minus_det_mv,dout_v", comments="")
+
+
 def chain(setting):
     started = clock.time()
+    dbm, emf_peak = chain_input()
     die, tester, result = trimmed_die(setting)
     rising = tester.measure_rising_trip(result.threshold_mv, DRIFT_WINDOW_MV)
     falling = tester.measure_falling_trip(rising, HYSTERESIS_WINDOW_MV)
@@ -133,9 +162,10 @@ def chain(setting):
 
     die.set_pin("test_en", 0)
     sent = bits.sent_bits()
-    die.set_carrier(PORT_EMF_PEAK, bits.envelope(sent, CHAIN_LEAD))
+    carrier = bits.envelope(sent, CHAIN_LEAD)
+    die.set_carrier(emf_peak, carrier)
     stop = CHAIN_LEAD + len(sent) * bits.BIT_PERIOD
-    report(f"pattern {''.join(map(str, sent))} at -40 dBm, {stop * 1e6:.0f} us of transient")
+    report(f"pattern {''.join(map(str, sent))} at {dbm:g} dBm, {stop * 1e6:.0f} us of transient")
     # Let the truncation error set the step, so the carrier-off bits cost almost nothing.
     # trtol=3 takes about 10 points a carrier cycle and reads the detected amplitude of a 1.3 us
     # burst 6.6 to 6.9 % low against a fixed step of 1/48 of the cycle (make step-check), which is
@@ -150,6 +180,8 @@ def chain(setting):
     report(f"transient: {len(trial.time)} points in {clock.time() - sim_start:.0f} s")
 
     time = trial.time
+    write_wave(setting["folder"] / "chain_wave.csv", time, carrier, trial.vectors["gate_diff"],
+               trial.vectors["dout"])
     decision = bits.decide(time, trial.vectors["dout"], setting["vdd"], CHAIN_LEAD, sent)
     report("sent     " + "".join(map(str, sent)))
     report("received " + "".join("x" if bit is None else str(bit) for bit in decision.received))
@@ -161,7 +193,10 @@ def chain(setting):
         / (time[-1] - CHAIN_LEAD)
     idle = (time >= CHAIN_LEAD * 0.5) & (time < CHAIN_LEAD + bits.IDLE_BEFORE * bits.BIT_PERIOD)
     lna = float(np.mean(trial.vectors["load_coil"][idle]))
+    detected = bits.detected_level(time, trial.vectors["gate_diff"], CHAIN_LEAD, sent)
+    carrier_current = bits.carrier_supply(time, trial.vectors["supply"], carrier)
 
+    figure("input_dbm", dbm)
     figure("thr_code", result.thr_code)
     figure("bias_code", result.bias_code)
     figure("bit_errors", decision.errors)
@@ -173,6 +208,8 @@ def chain(setting):
     figure("eye_margin_mv", margin * 1e3)
     figure("supply_uw", supply_w * 1e6)
     figure("lna_ua", lna * 1e6)
+    figure("detected_mv", detected * 1e3)
+    figure("carrier_supply_ua", carrier_current * 1e6)
     figure("chain_seconds", clock.time() - started)
 
 

@@ -116,3 +116,72 @@ def envelope(sent, start, period=BIT_PERIOD, edge=10e-9):
             level = bit
     points.append((start + len(sent) * period, level))
     return points
+
+
+def window_mean(time, values, first, last):
+    """Time-weighted mean of values from first to last, with the ends interpolated."""
+    time, values = check_waveform(time, values)
+    if not time[0] <= first < last <= time[-1]:
+        raise ValueError(f"window {first:.4g} to {last:.4g} s lies outside the waveform")
+    inside = (time > first) & (time < last)
+    points = np.concatenate(([first], time[inside], [last]))
+    levels = np.concatenate(([np.interp(first, time, values)], values[inside],
+                             [np.interp(last, time, values)]))
+    return float(np.trapezoid(levels, points) / (last - first))
+
+
+def first_run_end(sent, length):
+    """Index just past the first run of at least length ones."""
+    count = 0
+    for index, bit in enumerate(sent):
+        count = count + 1 if bit else 0
+        if count == length:
+            end = index + 1
+            while end < len(sent) and sent[end]:
+                end += 1
+            return end
+    raise ValueError(f"no run of {length} ones in the pattern")
+
+
+def detected_level(time, difference, start, sent, window=1e-6, run=4, period=BIT_PERIOD):
+    """Mean baseband input over the last window of the first run of ones, in volts."""
+    end = start + first_run_end(sent, run) * period
+    return window_mean(time, difference, end - window, end)
+
+
+def carrier_spans(points, level=0.5):
+    """(start, end) spans in which the envelope points lie above level."""
+    if len(points) < 2:
+        raise ValueError("the envelope needs two or more points")
+    times, levels = check_waveform([point[0] for point in points], [point[1] for point in points])
+    spans = []
+    opening = times[0] if levels[0] > level else None
+    for moment, direction in crossings(times, levels, level):
+        if direction > 0:
+            opening = moment
+        else:
+            spans.append((opening, moment))
+            opening = None
+    if opening is not None:
+        spans.append((opening, times[-1]))
+    if not spans:
+        raise ValueError("the carrier is never on")
+    return spans
+
+
+def carrier_supply(time, supply, points):
+    """Mean current drawn while the carrier is on, positive in amperes.
+
+    supply is the supply source's branch current, which is negative while the macro draws.
+    """
+    spans = carrier_spans(points)
+    charge = sum(window_mean(time, supply, first, last) * (last - first) for first, last in spans)
+    return -charge / sum(last - first for first, last in spans)
+
+
+def decimate(time, spacing):
+    """Indices of the first point in each slot of the given spacing."""
+    if not spacing > 0:
+        raise ValueError("spacing must be positive")
+    slots = np.floor(np.asarray(time, dtype=float) / spacing).astype(np.int64)
+    return np.unique(slots, return_index=True)[1]
