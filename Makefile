@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LAYOUT_CELLS := rf_fet det_pair bb_pair
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: setup demo unit layout signoff pending test clean step-check crossings chain-mismatch bias-shift pictures FORCE
+.PHONY: setup demo unit layout signoff pending test clean step-check crossings chain-mismatch overload bias-shift pictures FORCE
 
 setup:
 	$(PYTHON) -m pip install --quiet numpy pytest
@@ -50,6 +50,13 @@ crossings: setup layout
 
 chain-mismatch: setup layout
 	$(PYTHON) -m jorwen.chain_mismatch
+
+# Chain at -30, -20 and -10 dBm, and -40 dBm at tt, each on one ngspice thread
+# Add OVERLOAD_FLAGS=--reuse to rewrite the record from the runs already made.
+OVERLOAD_JOBS ?= 4
+
+overload: setup layout
+	$(PYTHON) -m jorwen.overload --jobs $(OVERLOAD_JOBS) $(OVERLOAD_FLAGS)
 
 # Layout pictures for the README and the datasheet
 # bb_pair is 488 um tall, so only the centre of its array is shown.
