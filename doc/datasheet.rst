@@ -365,104 +365,143 @@ A limit is the specification's unless the row says otherwise.
      - CI 1755c37, ``bb_offset``
      - extracted cell alone
    * - Bit error rate at -40 dBm, with the noise estimate and the worst trimmed threshold
-     - [[MODEL ber least]]
-     - [[MODEL ber typical]]
-     - [[MODEL ber greatest]]
+     - 6.5e-253
+     - 1.8e-211
+     - 3.6e-173
      -
      - at most 1e-3
      - ``model``
      - model
    * - Bit error rate at -45 dBm, with the noise estimate
-     - [[MODEL ber_45dbm least]]
-     - [[MODEL ber_45dbm typical]]
-     - [[MODEL ber_45dbm greatest]]
+     - 1.1e-19
+     - 0.158
+     - 0.474
      -
      - 1e-3, stretch, gates nothing
      - ``model``
      - model
    * - Model against transistors on ref - det at -40 dBm, CW
-     - [[MODEL agreement_db least]]
-     - [[MODEL agreement_db typical]]
-     - [[MODEL agreement_db greatest]]
+     - 0.007
+     - 0.032
+     - 0.078
      - dB
      - at most 1.5
      - ``model``
      - model
-   * - RF gain, matched port voltage to detector drain
-     - [[MODEL rf_gain least]]
-     - [[MODEL rf_gain typical]]
-     - [[MODEL rf_gain greatest]]
+   * - RF gain, port EMF to the detector's drain at 2.45 GHz
+     - 15.60
+     - 15.75
+     - 16.42
      - dB
      - none
      - ``model``
      - model
-   * - Detector conversion, ref - det at -40 dBm, quasi-static
-     - [[MODEL detector_conversion least]]
-     - [[MODEL detector_conversion typical]]
-     - [[MODEL detector_conversion greatest]]
+   * - Detector output, settled ref - det at -40 dBm, quasi-static
+     - 9.10
+     - 10.36
+     - 11.56
      - mV
      - none
      - ``model``
      - model
+   * - Detector time constant, fitted to the decay after the carrier
+     - 0.38
+     - 0.41
+     - 0.44
+     - us
+     - none
+     - ``model``
+     - model
    * - Baseband gain
-     - [[MODEL bb_gain least]]
-     - [[MODEL bb_gain typical]]
-     - [[MODEL bb_gain greatest]]
+     - 22.51
+     - 22.87
+     - 23.11
      - dB
      - none
      - ``model``
      - model
    * - Baseband pole
-     - [[MODEL bb_pole least]]
-     - [[MODEL bb_pole typical]]
-     - [[MODEL bb_pole greatest]]
+     - 595
+     - 716
+     - 819
      - kHz
      - none
      - ``model``
      - model
    * - Noise at the baseband input, estimate from .noise without carrier
-     - [[MODEL noise least]]
-     - [[MODEL noise typical]]
-     - [[MODEL noise greatest]]
+     - 34.4
+     - 37.5
+     - 41.1
      - uV rms
      - none
      - ``model``
      - model, estimate
    * - Margin of a 0 against the falling trip, in noise sigma (estimate)
-     - [[MODEL margin_0 least]]
-     - [[MODEL margin_0 typical]]
-     - [[MODEL margin_0 greatest]]
+     - 28.0
+     - 31.0
+     - 33.9
      - sigma
      - none
      - ``model``
      - model, estimate
    * - Margin of a 1 against the rising trip, in noise sigma (estimate)
-     - [[MODEL margin_1 least]]
-     - [[MODEL margin_1 typical]]
-     - [[MODEL margin_1 greatest]]
+     - 184
+     - 236
+     - 291
      - sigma
      - none
      - ``model``
      - model, estimate
    * - Sensitivity, input power at a bit error rate of 1e-3
-     - [[MODEL sensitivity least]]
-     - [[MODEL sensitivity typical]]
-     - [[MODEL sensitivity greatest]]
+     - -45.26
+     - -44.74
+     - -44.12
      - dBm
      - none
      - ``model``
      - model
 
-The model's figures come from [[MODEL run]]. The noise is an estimate because ngspice's .noise
+The model's figures come from ``signoff sim signoff/jorwen.toml model`` at each of the four corners on commit
+b464a87, with the drawn cells extracted. The noise is an estimate because ngspice's .noise
 analysis runs at the operating point without a carrier, and its devices are silent in a
 transient.
 
-[[MODEL sensitivity paragraph]]
+The model follows the carrier through the blocks with the symbols below, all taken at the
+row's corner from benches of the same netlists. The port EMF for an available power P is
+E = sqrt(8 R0 P) with R0 = 50 ohm, and the drain amplitude is A_d = A_rf E, with A_rf from an AC
+analysis of the whole macro with the off-core network. The detector's settled output is
+V_det = k2 A_d^2 + k4 A_d^4, fitted to a transient of the detector on its baseband load at three
+carrier levels (0.4, 0.8 and 1.6 times the -40 dBm drain amplitude), with its bias lines held at
+the trimmed die's levels. The detector pole tau_det is fitted to the decay after the carrier, and
+the baseband pole f_bb comes from an AC analysis through the test pins. ref - det then follows
+both poles, so each bit's sample holds the residue of the bits before it. A bit after a 0 is held
+against the rising trip V_rise and a bit after a 1 against V_rise - V_hys, where V_hys is the
+hysteresis measured on the trimmed die. With the noise estimate sigma_n, the error rate is the
+mean of Q(m_k / sigma_n) over the margins m_k of the 19 bits, sampled at the bit centres plus the
+mean of the carrier-on and carrier-off delays. The bench reports the worst rate over
+V_rise = 1.5 mV and 3.5 mV (the trimmed window, target 2.5 mV plus or minus 1.0 mV) and the trip
+measured on its own trimmed die.
+
+The sensitivity is the least input power at which that worst rate is 1e-3. It is -45.3 to
+-44.1 dBm over the corners, and the rate falls from about 0.5 to far below 1e-12 within about
+1 dB (``doc/plot_ber.png``). The window's upper edge, not the noise, sets it, because the noise
+estimate of 34 to 41 uV is about 1 % of the 3.5 mV edge. The -45 dBm stretch row is met at
+ss_cold only. The model's ref - det at -45 dBm is 2.96 mV at ff_hot, 3.40 mV at tt and 3.48 mV
+at ss_hot against the 3.5 mV edge, so the row lacks 0.88, 0.26 and 0.16 dB of input power
+there (0.54, 0.10 and 0.02 mV of detected amplitude before the noise is counted). The chain
+received the pattern with no bit error at -40 dBm at every corner (CI 1755c37) and at the
+stronger inputs in the next section.
 
 The detector's conversion is stated as quasi-static, which is how the kit's BSIM4 model runs in
 every bench and row above.
 
-[[NQS paragraph]]
+The detector's channel runs far above its quasi-static limit at 2.45 GHz, so its conversion
+depends on the channel model. With BSIM4's transient non-quasi-static mode (trnqsmod) set on MD
+and MR, ``det_cw`` reads 4.6 to 6.9 dB more ref - det at 25 and 50 mV of carrier at tt, ss_cold
+and ff_hot, and a decay about 9 % faster (``make nqs-check``, ``doc/nqs_check.rst``, det_pair
+extracted). Neither mode has been compared with a measured device. Every row above uses the
+quasi-static figure, which is the lower one, and you should read the difference as the model's
+uncertainty on the detected amplitude, the sensitivity and the strong-input behaviour.
 
 Three points bear on the transistor figures.
 
@@ -537,15 +576,13 @@ one behind. ``trim_table.csv`` holds one row for each die in the columns below.
    * - status
      - pass
 
-As an example, die ss_cold_sample4 of the bias-shift record (``make bias-shift``,
-``doc/bias_shift.rst``, schematic) found code 17 first, bias code 13, and code 18 after the
-second search, with a verified threshold of 2.316 mV. The record gives the threshold to three
-decimals and not the current, so its row reads as follows.
+As an example, the trim of the ``model`` bench's die at tt (``signoff sim``, commit b464a87,
+drawn cells extracted, no mismatch) wrote this table.
 
 ::
 
     die,thr_code,bias_code,threshold_mv,current_ua,status
-    ss_cold_sample4,18,13,2.316,[[TODO-FIGURE current_ua of ss_cold_sample4]],pass
+    tt,19,10,2.3406,10.0130,pass
 
 The trim of one simulated die is run with ``python3 -m jorwen.trim --corner tt --out build/trim``.
 
@@ -590,8 +627,7 @@ With both coils at their nominal values, S11 at 2.45 GHz is -20.0 to -15.4 dB ov
 corners (CI 1755c37, ``s11``) and -20.8 to -15.1 dB at the crossings (``doc/crossings.rst``),
 against the specification's -7 dB. The tuned load peaks at 2.38 to 2.42 GHz at the crossings
 (``rf_gain``). Ld sets that peak and Lm sets the match. No run has varied either coil, so the
-tolerance and the least Q that keep S11 and the gain in their rows are not known yet
-([[TODO-FIGURE Lm and Ld tolerance and least Q that keep S11 and the gain]]).
+tolerance and the least Q that keep S11 and the gain in their rows are not known.
 
 A switched-oscillator OOK transmitter is planned to share the antenna port later. rf_in must then
 sit behind a switch, whose resistance and capacitance become part of the match. No switch is in
@@ -620,13 +656,11 @@ arrives before the release is not passed to dout. After the release, with no RF,
 with every pin low (CI 1755c37, ``startup``). During the ramp itself the logic has no defined
 levels, and dout reached 0.291 V at ff_hot while vdd was near 0.53 V.
 
-The supply current with en low has not been simulated for the whole macro
-([[TODO-FIGURE supply current with en low]]).
+The supply current with en low has not been simulated for the whole macro.
 
 test_en high turns the detectors off, connects test_p and test_n to the baseband inputs and
 turns on the ibias_mon copy. The benches start each run in normal mode from its own operating
-point, so the settling of the detector and baseband after test_en falls has not been simulated
-([[TODO-FIGURE settling time after test_en falls]]).
+point, so the settling of the detector and baseband after test_en falls has not been simulated.
 
 The code pins are static levels. With code 0 the threshold is at its highest, so pins that are
 still low after reset keep dout low. Codes above 31 put the rising trip below zero (code 31
@@ -704,7 +738,7 @@ Curves
    :alt: model bit error rate against input power
 
    Bit error rate of the model against input power at each corner, with the noise estimate.
-   The run is [[TODO-FIGURE run of plot_ber.png]].
+   The runs are those of the model's figures above (``signoff sim`` of ``model``, commit b464a87).
 
 .. figure:: plot_detected.png
    :alt: detected amplitude against input power
@@ -716,13 +750,16 @@ Curves
    :alt: trimmed threshold error over the mismatch run
 
    Trimmed threshold error over the mismatch run at 27, 0 and 70 C.
-   The run is [[TODO-FIGURE run of plot_threshold.png]].
+   The run is ``signoff sim signoff/jorwen.toml threshold --corner tt --samples 20 --at temp=27,0,70``
+   on commit 073d3ff, drawn cells extracted. Its worst errors are 0.180 mV at 27 C and 0.217 mV
+   at 0 and 70 C.
 
 .. figure:: plot_s11.png
    :alt: S11 against frequency
 
    S11 at the port against frequency.
-   The run is [[TODO-FIGURE run of plot_s11.png]].
+   The run is ``signoff sim signoff/jorwen.toml s11`` at the four corners on commit 073d3ff,
+   drawn cells extracted, at the nominal bias code 10.
 
 .. figure:: plot_chain.png
    :alt: chain waveform at tt
@@ -735,20 +772,19 @@ What is still open
 
 These items are on ``signoff/pending``.
 
-* The Python model of gain, threshold error and noise, and its command bench, are not built. So
-  the rows for the bit error rate at -40 dBm and for the model's agreement with the transistors
-  have no value, and neither has the -45 dBm stretch row. The planted circuit fault that must
-  move a model figure waits for the model.
 * det_pair misses its own offset row. The sigma is 2.71 mV on 100 samples of the extracted pair
   (2.89 mV on 300) against 1.67 mV, so a 5 mV shift covers only 1.7 sigma. The start-up bench
   therefore also shifts the pair by 9 mV, which is 3 sigma.
 * bb_pair misses its offset row on 20 samples, with 0.511 mV against 0.5 mV. On 100 samples it
   gives 0.451 mV and on 300 samples 0.393 mV.
-* The make target that records the chain at -30, -20 and -10 dBm is not built, so the strongest
-  input received without errors is not known.
 * The DAC range at 1.9 V and 0 C is -5.87 to +5.89 mV at ss and ff, against 6 mV either way in
   the design. Every row holds at the crossings, and the trim runs at 1.8 V and 27 C, where the
   range is -6.12 to +6.11 mV.
+* At ff, 1.9 V and 0 C, ``cmp_dc`` reads the falling trip at code 63 at the same instant as the
+  rising trip, so the hysteresis it prints there is not a measurement. The recorded trims land
+  on threshold codes 13 to 21.
 * The extracted chain took 1677 to 1874 s a corner in two clean-clone CI runs on 8 busy cores,
   against a budget of 27 minutes (1620 s). The schematic alone took 1633 to 1675 s.
-* This datasheet waits for the model's figures and the strong-input record.
+
+The -45 dBm bit error rate is a stretch row that gates nothing. It is met at ss_cold only, as the
+section on electrical characteristics gives.

@@ -292,3 +292,29 @@ DAC range at 1.9 V and 0 C
    where it is -6.12 to +6.11 mV, so the DAC was not changed and the case stays on the pending
    list.
 
+
+Model
+-----
+
+Noise analysis refused on the die
+   The model runs its noise analysis in the same shared-library session as the trim, and
+   ngspice 45 refused it twice: it runs no noise analysis with KLU, and with the die's save
+   list in force it saved no noise data and aborted. The bench switches the session to the
+   Sparse solver and saves every vector just before the noise analysis, which runs last on the
+   die, so the transient trials keep KLU and the short save list.
+
+Decay read from one crossing
+   The detector bench first took its time constant from the time to fall to 1/e after the
+   carrier, within a window of 0.8 us. With the planted wide gate-bias diode the decay took
+   longer than the window, the measurement failed and the bench stopped with no figure, so the
+   fault would have been caught by a crash and not by the row. The decay is now fitted from its
+   means over two fixed windows after the carrier, which reads a slow decay too (2.5 us with
+   the fault at tt). The fit also reads the slow tail of the normal decay, 0.38 to 0.44 us
+   against 0.25 to 0.26 us for the 1/e crossing, because the channel conducts harder while det
+   is still far below ref. The tail is what leaves residue at the next bit's sample.
+
+Fault with no kit model
+   The first planted fault made the detector's gate-bias mirror 40 um long for a tenth of its
+   current. The kit has no pfet_01v8 model for that length, so ngspice stopped at the netlist.
+   The fault now makes the gate-bias diode ten times too wide, a width the kit covers, with the
+   same effect on the decay.

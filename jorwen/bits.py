@@ -47,16 +47,11 @@ def check_waveform(time, values):
     return time, values
 
 
-def decide(time, dout, vdd, start, sent, period=BIT_PERIOD):
-    """Sample dout at each bit centre delayed by the mean carrier-on and carrier-off delays.
+def edge_delays(edges, sent, start, period=BIT_PERIOD):
+    """Mean carrier-on and carrier-off delays of the output's first toggles after each edge.
 
-    A sample between 10 % and 90 % of vdd, or past the end of the waveform, is an error.
+    edges are (time, +1 rising or -1 falling); a kind of edge with no toggle gives nan.
     """
-    time, dout = check_waveform(time, dout)
-    if not vdd > 0:
-        raise ValueError("vdd must be positive")
-    edges = crossings(time, dout, 0.5 * vdd)
-
     rises, falls = [], []
     for index in range(1, len(sent)):
         if sent[index] == sent[index - 1]:
@@ -68,7 +63,19 @@ def decide(time, dout, vdd, start, sent, period=BIT_PERIOD):
             (rises if direction > 0 else falls).append(following[0] - edge_time)
     rise = float(np.mean(rises)) if rises else math.nan
     fall = float(np.mean(falls)) if falls else math.nan
-    delay = 0.5 * (rise + fall) if rises and falls else 0.0
+    return rise, fall
+
+
+def decide(time, dout, vdd, start, sent, period=BIT_PERIOD):
+    """Sample dout at each bit centre delayed by the mean carrier-on and carrier-off delays.
+
+    A sample between 10 % and 90 % of vdd, or past the end of the waveform, is an error.
+    """
+    time, dout = check_waveform(time, dout)
+    if not vdd > 0:
+        raise ValueError("vdd must be positive")
+    rise, fall = edge_delays(crossings(time, dout, 0.5 * vdd), sent, start, period)
+    delay = 0.5 * (rise + fall) if math.isfinite(rise) and math.isfinite(fall) else 0.0
 
     received, sample_times = [], []
     for index in range(len(sent)):

@@ -143,8 +143,7 @@ def baseband_input(time, sent, level, tau_det, tau_bb, start=0.0, period=bits.BI
 
 def sample_delay(time, signal, sent, rising, falling, start=0.0, period=bits.BIT_PERIOD):
     """Mean of the carrier-on and carrier-off delays of a hysteretic decision on the signal."""
-    state, rises, falls = 0, [], []
-    toggles = []
+    state, toggles = 0, []
     for moment, value in zip(time, signal):
         if state == 0 and value > rising:
             state = 1
@@ -152,17 +151,10 @@ def sample_delay(time, signal, sent, rising, falling, start=0.0, period=bits.BIT
         elif state == 1 and value < falling:
             state = 0
             toggles.append((moment, -1))
-    for index in range(1, len(sent)):
-        if sent[index] == sent[index - 1]:
-            continue
-        edge = start + index * period
-        direction = 1 if sent[index] else -1
-        following = [t for t, d in toggles if d == direction and edge <= t < edge + period]
-        if following:
-            (rises if direction > 0 else falls).append(following[0] - edge)
-    if not rises or not falls:
+    rise, fall = bits.edge_delays(toggles, sent, start, period)
+    if not (math.isfinite(rise) and math.isfinite(fall)):
         return 0.0
-    return 0.5 * (float(np.mean(rises)) + float(np.mean(falls)))
+    return 0.5 * (rise + fall)
 
 
 def margins(time, signal, sent, rising, falling, delay, start=0.0, period=bits.BIT_PERIOD):

@@ -119,20 +119,20 @@ class Session:
         name = self.library.ngSpice_CurPlot()
         return name.decode() if name else ""
 
-    def vector(self, name):
+    def _info(self, name):
         info = self.library.ngGet_Vec_Info(name.encode())
         if not info:
             raise NgspiceError(f"no vector {name}")
-        vector = info.contents
+        return info.contents
+
+    def vector(self, name):
+        vector = self._info(name)
         if not vector.v_realdata or vector.v_length <= 0:
             raise NgspiceError(f"vector {name} is empty or complex")
         return np.ctypeslib.as_array(vector.v_realdata, shape=(vector.v_length,)).copy()
 
     def complex_vector(self, name):
-        info = self.library.ngGet_Vec_Info(name.encode())
-        if not info:
-            raise NgspiceError(f"no vector {name}")
-        vector = info.contents
+        vector = self._info(name)
         if not vector.v_compdata or vector.v_length <= 0:
             raise NgspiceError(f"vector {name} is empty or real")
         pairs = ctypes.cast(vector.v_compdata, ctypes.POINTER(ctypes.c_double))

@@ -5,6 +5,7 @@ import pytest
 from fake_die import FakeDie
 from jorwen import benches
 from jorwen.trim import RESOLUTION_MV
+from jorwen.chain_mismatch import read_figures
 
 # The die trims to bias code 9 and threshold code 26, at 2.465 mV on the pins at 27 C.
 DIE = dict(offset_mv=1.3, offset_per_bias=0.05, current_ua=9.2, gate_offset_mv=0.7,
@@ -19,11 +20,7 @@ def run_bench(monkeypatch, capsys, tmp_path, die, temperature, vdd):
     status = benches.run("threshold", setting)
     output = capsys.readouterr().out
     print(output)
-    figures = {}
-    for line in output.splitlines():
-        name, equals, value = line.partition(" = ")
-        if equals:
-            figures[name] = float(value)
+    figures = read_figures(output)
     return status, figures
 
 

@@ -7,6 +7,7 @@ import pytest
 
 from jorwen import benches, bits
 from jorwen.die import Trial
+from jorwen.chain_mismatch import read_figures
 
 START = 1e-6
 SENT = bits.sent_bits()
@@ -197,11 +198,7 @@ def run_chain(monkeypatch, capsys, tmp_path, text):
     status = benches.run("chain", setting)
     output = capsys.readouterr().out
     print(output)
-    figures = {}
-    for line in output.splitlines():
-        name, equals, value = line.partition(" = ")
-        if equals:
-            figures[name] = float(value)
+    figures = read_figures(output)
     return status, figures, die, output
 
 
