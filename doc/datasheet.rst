@@ -780,9 +780,10 @@ These items are on ``signoff/pending``.
 * The DAC range at 1.9 V and 0 C is -5.87 to +5.89 mV at ss and ff, against 6 mV either way in
   the design. Every row holds at the crossings, and the trim runs at 1.8 V and 27 C, where the
   range is -6.12 to +6.11 mV.
-* At ff, 1.9 V and 0 C, ``cmp_dc`` reads the falling trip at code 63 at the same instant as the
-  rising trip, so the hysteresis it prints there is not a measurement. The recorded trims land
-  on threshold codes 13 to 21.
+* At ff, 1.9 V and 0 C, dout chatters four times within 0.5 us at the rising trip of code 63
+  before it settles (``cmp_dc`` with its crossings measured one by one), so the comparator has
+  no working hysteresis at that code there. The hysteresis at codes 0 and 31 is normal at that
+  crossing, and the recorded trims land on threshold codes 13 to 21.
 * The extracted chain took 1677 to 1874 s a corner in two clean-clone CI runs on 8 busy cores,
   against a budget of 27 minutes (1620 s). The schematic alone took 1633 to 1675 s.
 

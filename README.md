@@ -77,6 +77,42 @@ than the rows assume.
 
 Rows that are not met or not built yet are listed in `signoff/pending`.
 
+## Model
+
+The Python model (`jorwen/model.py`) follows the carrier through the blocks with the symbols
+of the datasheet, and the `model` bench (`python3 -m jorwen.model_bench`) takes every block
+figure at the row's corner from the same netlists that the rows judge, drawn cells extracted.
+On one trimmed die it measures the rising trip and the hysteresis at the corner, the RF gain
+from the port EMF to the detector's drain (AC, with the off-core network), the baseband gain and
+pole (AC through the test pins), the noise at the baseband outputs (`.noise` at the operating
+point with no carrier, an estimate) and ref − det of the whole macro after a CW burst at
+-40 dBm with a fixed step of 1/24 of the carrier cycle. A second deck fits the detector's curve
+and its decay on the detector's own baseband load. The error rate is taken over the 19 bits of
+the pattern with the residue of the bits before each one, at the worst of both edges of the
+trimmed window (2.5 ± 1.0 mV) and the measured trip.
+
+| Figure | tt | ss_cold | ss_hot | ff_hot | Limit |
+|---|---|---|---|---|---|
+| ber: `model.ber` at -40 dBm | 1.8e-211 | 6.5e-253 | 3.8e-204 | 3.6e-173 | at most 1e-3 |
+| ber_45dbm: `model.ber_45dbm` (stretch) | 0.158 | 1.1e-19 | 0.157 | 0.474 | 1e-3, gates nothing |
+| model_agreement: `model.agreement_db` (dB) | 0.032 | 0.011 | 0.007 | 0.078 | at most 1.5 |
+| `model.sensitivity_dbm` at a rate of 1e-3 (dBm) | -44.74 | -45.26 | -44.84 | -44.12 | |
+| `model.noise_uv` at the baseband input (µV rms, estimate) | 37.5 | 34.4 | 38.5 | 41.1 | |
+| `model.zero_margin_sigma`, `model.one_margin_sigma` | 31.0, 236 | 33.9, 291 | 30.4, 239 | 28.0, 184 | |
+| `model.decay_us` (µs) | 0.41 | 0.44 | 0.41 | 0.38 | |
+
+These come from `signoff sim signoff/jorwen.toml model` at each corner on commit b464a87. The
+planted fault `tests/faults/det_bias_diode_wide.patch` draws the detector's gate-bias diode ten
+times too wide; on the patched copy the decay grew from 0.41 to 2.5 µs at tt and `model.ber`
+read 0.16 to 0.21 at the four corners (`signoff run --only faults` in a clean clone, stopped
+after its patched runs). The -45 dBm row lacks 0.88 dB of input power at ff_hot, 0.26 dB at tt
+and 0.16 dB at ss_hot: the model's ref − det there is 2.96, 3.40 and 3.48 mV against the
+window's upper edge of 3.5 mV.
+
+With BSIM4's transient non-quasi-static mode set on MD and MR, `det_cw` reads 4.6 to 6.9 dB more
+detected amplitude ([doc/nqs_check.rst](doc/nqs_check.rst)). Every row uses the quasi-static
+figure, the lower one, and the datasheet gives the difference as the model's uncertainty.
+
 ## Layout
 
 The core cells are drawn by the Magic scripts in `layout/` from the kit's device generators, and
@@ -160,16 +196,22 @@ failed is on the pending list.
 | `make crossings` | runs each block's bench at the crossings of the supply, temperature and passive ranges and writes [doc/crossings.rst](doc/crossings.rst) |
 | `make chain-mismatch` | runs the chain on three fixed mismatch seeds at tt and at ss_cold and writes [doc/chain_mismatch.rst](doc/chain_mismatch.rst) (about 30 minutes on 8 cores) |
 | `make bias-shift` | records the trip before and after the bias trim on the 20 samples at ss_cold and ff_hot in [doc/bias_shift.rst](doc/bias_shift.rst) |
+| `make overload` | runs the chain at -30, -20 and -10 dBm at tt, ss_cold and ff_hot, and at -40 dBm at tt, and writes [doc/overload.rst](doc/overload.rst) (about 100 minutes on 4 cores) |
+| `make nqs-check` | records `det_cw` with and without the transient non-quasi-static mode on the detector pair in [doc/nqs_check.rst](doc/nqs_check.rst) |
+| `make plots` | draws the datasheet's curves `doc/plot_*.png` from the runs under `build/` (installs matplotlib) |
 
-The records made by the last five targets are generated, committed, and never run in CI.
+The records made by `make step-check`, `crossings`, `chain-mismatch`, `bias-shift`, `overload`
+and `nqs-check` are generated, committed, and never run in CI.
 
 The benches are in `benches/`. The plain decks `s11`, `rf_gain` and `startup` instantiate the
 macro from `benches/macro.inc`. The others (`rf_stab`, `bias_loop`, `bias_dc`, `bb_ac`, `cmp_dc`
 and `det_cw`) hold one block, with bench currents in place of the bias generator. The command benches `chain`,
 `threshold` and `bias` are `python3 -m jorwen.benches NAME`; each trims its die first, then
-holds the codes and moves to the corner's supply and temperature. The decks `rf_fet_gm`,
+holds the codes and moves to the corner's supply and temperature. The `model` bench does the
+same before it measures its block figures. The decks `rf_fet_gm`,
 `det_match` and `bb_offset` hold one drawn cell each for its own configuration.
 
-Further documents: [doc/design_review.rst](doc/design_review.rst) (the review of the plan and
+Further documents: [doc/datasheet.rst](doc/datasheet.rst) (the user guide, with the
+electrical characteristics and curves), [doc/design_review.rst](doc/design_review.rst) (the review of the plan and
 what covers each case) and [doc/design_notes.rst](doc/design_notes.rst) (failures met while
 building and their fixes).
