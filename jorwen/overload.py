@@ -149,8 +149,10 @@ def summary(corner, runs):
     tried = spoken(run.dbm for run in runs)
     if best is None:
         return f"At {corner} no input was received without bit errors (runs at {tried} dBm)."
-    sentence = (f"At {corner} the strongest input received with no bit errors is {best:g} dBm "
-                f"(runs at {tried} dBm)")
+    sentence = f"At {corner} the strongest input received with no bit errors is {best:g} dBm"
+    if best == max(run.dbm for run in runs):
+        sentence += ", the strongest that was run"
+    sentence += f" (runs at {tried} dBm)"
     if weaker:
         sentence += f", although the weaker {spoken(weaker)} dBm failed"
     return sentence + "."

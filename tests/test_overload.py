@@ -72,8 +72,15 @@ def test_strongest_with_a_failing_run_in_the_middle(order):
     runs = [run(-30, True), run(-20, False), run(-10, True)][::order]
     assert strongest(runs) == (-10, [-20])
     assert summary("ss_cold", runs) == (
-        "At ss_cold the strongest input received with no bit errors is -10 dBm "
-        "(runs at -30, -20 and -10 dBm), although the weaker -20 dBm failed.")
+        "At ss_cold the strongest input received with no bit errors is -10 dBm, the strongest "
+        "that was run (runs at -30, -20 and -10 dBm), although the weaker -20 dBm failed.")
+
+
+def test_strongest_below_a_failing_run():
+    runs = [run(-10, False), run(-30, True), run(-20, True)]
+    assert summary("tt", runs) == (
+        "At tt the strongest input received with no bit errors is -20 dBm "
+        "(runs at -30, -20 and -10 dBm).")
 
 
 def test_no_input_received():
@@ -98,7 +105,7 @@ def test_record_keeps_failed_rows():
     assert text.count("     - pass") == 9
     assert "ff_hot at -10 dBm failed: missing eye_margin_mv." in text
     assert "At ff_hot the strongest input received with no bit errors is -20 dBm" in text
-    assert "At tt the strongest input received with no bit errors is -10 dBm" in text
+    assert "At tt the strongest input received with no bit errors is -10 dBm, the strongest" in text
 
 
 def test_run_names():
