@@ -729,7 +729,50 @@ pads or its supply grid exists yet.
 Strong inputs
 -------------
 
-[[OVERLOAD paragraph]]
+The chain was run, trimmed as in production, at -30, -20 and -10 dBm at tt, ss_cold and ff_hot
+(``make overload``, ``doc/overload.rst``, drawn cells extracted). Every run received the pattern
+with no bit error, so the strongest input received without errors is -10 dBm at each of those
+corners. -10 dBm is also the strongest input that was run, so where reception fails above it is
+not known.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - -30 dBm
+     - -20 dBm
+     - -10 dBm
+   * - Bit errors
+     - 0
+     - 0
+     - 0
+   * - Carrier-off delay (us)
+     - 1.35 to 1.89
+     - 1.40 to 2.10
+     - 0.62 to 2.23
+   * - Supply current while the carrier is on (uA)
+     - 348 to 463
+     - 439 to 539
+     - 1103 to 1143
+   * - Supply power over the pattern (uW)
+     - 579 to 867
+     - 652 to 935
+     - 1187 to 1457
+   * - ref - det, end of the first four 1s (mV)
+     - 57.6 to 62.6
+     - 195 to 203
+     - 545 to 569
+   * - Eye margin (mV)
+     - 1.22 to 1.80
+     - 0.92 to 1.76
+     - 0.35 to 1.90
+
+A strong carrier drives the detector far past its square law and takes longer to recover when it
+stops, so the carrier-off delay grows. At ss_cold and -10 dBm it reaches 2.23 us and the eye
+margin falls to 0.35 mV, so that corner is the first to fail as the input rises further. The
+supply current while the carrier is on rises to about 1.1 mA at -10 dBm, and the supply power
+over the pattern exceeds the 900 uW of the specification at -10 dBm at every corner and at
+-20 dBm at ff_hot. The specification states the power at -40 dBm only.
 
 Curves
 ------
@@ -744,7 +787,8 @@ Curves
    :alt: detected amplitude against input power
 
    Detected amplitude ref - det against input power, from the model and from the transistors.
-   The run is [[TODO-FIGURE run of plot_detected.png]].
+   The model's curves and the CW points come from the ``model`` runs above (commit b464a87), and
+   the chain's points from ``make overload`` (``doc/overload.rst``, commit ab08564).
 
 .. figure:: plot_threshold.png
    :alt: trimmed threshold error over the mismatch run
@@ -765,7 +809,8 @@ Curves
    :alt: chain waveform at tt
 
    One waveform of the chain at tt.
-   The run is [[TODO-FIGURE run of plot_chain.png]].
+   The run is the -40 dBm row at tt of ``make overload`` (``doc/overload.rst``, commit ab08564,
+   drawn cells extracted), received with no bit error.
 
 What is still open
 ------------------

@@ -2,6 +2,7 @@
 
 import argparse
 import concurrent.futures
+import math
 import re
 import subprocess
 import sys
@@ -17,15 +18,18 @@ FIGURE_LINE = re.compile(r"^(\w+) = (\S+)$")
 
 
 def read_figures(text):
-    """Every 'name = number' line a bench printed; a garbled number fails."""
+    """Every 'name = number' line a bench printed; a garbled or infinite number fails."""
     figures = {}
     for line in text.splitlines():
         match = FIGURE_LINE.match(line.strip())
         if match:
             try:
-                figures[match.group(1)] = float(match.group(2))
+                value = float(match.group(2))
             except ValueError:
                 raise ValueError(f"unreadable figure: {line.strip()}") from None
+            if not math.isfinite(value):
+                raise ValueError(f"unreadable figure: {line.strip()}")
+            figures[match.group(1)] = value
     return figures
 
 

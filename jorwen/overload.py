@@ -113,9 +113,6 @@ def judge(text, dbm):
     missing = [name for name in FIGURES + ["input_dbm"] if name not in figures]
     if missing:
         return figures, "missing " + ", ".join(missing)
-    garbled = [name for name in FIGURES + ["input_dbm"] if not math.isfinite(figures[name])]
-    if garbled:
-        return figures, "not a number: " + ", ".join(garbled)
     if abs(figures["input_dbm"] - dbm) > 1e-6:
         return figures, f"ran at {figures['input_dbm']:g} dBm"
     if figures["bit_errors"] != 0:

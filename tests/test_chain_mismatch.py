@@ -13,6 +13,8 @@ def test_reads_figures_and_skips_progress():
 def test_garbled_number_fails():
     with pytest.raises(ValueError, match="unreadable"):
         read_figures("bit_errors = two\n")
+    with pytest.raises(ValueError, match="unreadable"):
+        read_figures("eye_margin_mv = nan\n")
 
 
 def test_missing_figures_give_nothing():

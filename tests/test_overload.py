@@ -37,7 +37,7 @@ def test_missing_figure_fails(name):
 def test_no_log_and_garbled_figure_fail():
     assert judge(None, -20) == ({}, "no run log")
     assert "unreadable" in judge(log(GOOD) + "eye_margin_mv = wide\n", -20)[1]
-    assert judge(log(dict(GOOD, detected_mv=float("nan"))), -20)[1] == "not a number: detected_mv"
+    assert "unreadable figure: detected_mv" in judge(log(dict(GOOD, detected_mv=float("nan"))), -20)[1]
 
 
 def test_bit_errors_wrong_power_and_crashes_fail():
