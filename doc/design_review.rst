@@ -31,9 +31,11 @@ name their netlist, in the bench or record that the row names.
      - Detector channel at U_T over twice the 0.2 uA gate-bias current (decay near 0.25 us),
        baseband pole 0.7 to 1.1 MHz, samples at the bit centre plus the mean of the two
        latencies, pattern 1111 0111 1000 0100.
-     - ``chain`` prints ``rise_us`` and ``fall_us`` (fall 0.58 to 0.80 us over the corners);
-       ``det_cw`` gives a decay of 0.30 us at ss_cold and 0.34 us at ff_hot. The make target
-       for -30, -20 and -10 dBm is pending (not built yet).
+     - ``chain`` prints ``rise_us`` and ``fall_us`` (fall 0.66 to 0.94 us over the corners in
+       the clean-clone run of commit 1755c37); ``det_cw`` gives a decay of 0.30 us at ss_cold
+       and 0.34 us at ff_hot. ``make overload`` (doc/overload.rst, drawn cells extracted)
+       received the pattern with no error at -30, -20 and -10 dBm at tt, ss_cold and ff_hot,
+       with the carrier-off delay growing to 2.23 us at ss_cold and -10 dBm.
    * - R3
      - A plain common-source stage is not unconditionally stable to 10 GHz at the gain budget.
      - High
@@ -101,7 +103,9 @@ name their netlist, in the bench or record that the row names.
      - A strong input drives the detector to the negative peak and needs about 5 us to recover.
      - Noted
      - The cascode protects M1.
-     - Pending: the make target of R2 is not built yet.
+     - ``make overload``: no bit error up to -10 dBm, the strongest input run, at tt, ss_cold
+       and ff_hot. The carrier-off delay reached 2.23 us and the eye margin 0.35 mV at ss_cold
+       and -10 dBm, and the supply power 1187 to 1457 uW at -10 dBm.
    * - S1
      - In test mode the detectors draw current through the test switches, so the trim cancels
        an error that is gone in normal mode.
