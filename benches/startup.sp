@@ -3,8 +3,8 @@ Start-up after a supply ramp and after en rises, no RF
 
 * 10 us supply ramp, en low from 80 to 100 us
 * Each phase leaves 45 us for the bias to settle and the comparator to release dout, then the
-* 20 us that dout is read for. With every pin low, release comes up to about 36 us after en
-* rises (ss, 1.9 V, 0 C).
+* 20 us that dout is read for. With every pin low, release comes up to about 40 us after en
+* rises (ss, 1.9 V, 0 C, in the crossing record).
 vsup vdd 0 pwl(0 0 10u {vdd})
 ven en_drive 0 pwl(0 0 10u {vdd} 80u {vdd} 80.001u 0 100u 0 100.001u {vdd})
 ren en_drive en 1k
