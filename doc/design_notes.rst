@@ -226,8 +226,9 @@ Gear integration for the chain
 
 Extracted chain still over its time budget
    With the core extracted (8, 6 and 12 devices) and the ten merged devices, the chain took
-   1677 to 1770 s a corner in one clean-clone run and 1771 to 1874 s in the next, which shared
-   the machine with other runs, against 1620 s. The schematic chain alone took 1633 to 1675 s
+   1677 to 1770 s a corner in one clean-clone run, 1771 to 1874 s in the next, which shared
+   the machine with other runs, and 1538 to 1666 s in the run of commit 371627f, against
+   1620 s. The schematic chain alone took 1633 to 1675 s
    on this machine, so most of the overrun was there before the cells were drawn. It stays on
    the pending list.
 

@@ -96,7 +96,7 @@ name their netlist, in the bench or record that the row names.
      - The simulation budget was set on the schematic and ignored the extracted devices.
      - Medium
      - The chain lets the truncation error set the step, so the carrier-off bits cost little.
-     - ``chain`` prints ``chain_seconds``: 1677 to 1770 s a corner with the core extracted, so
+     - ``chain`` prints ``chain_seconds``: 1538 to 1666 s a corner with the core extracted, so
        the budget (now 27 minutes, C1) is not met and stays on the pending list. The faults are
        aimed at the short ``startup`` bench and at det_pair's LVS.
    * - R10
@@ -135,9 +135,10 @@ name their netlist, in the bench or record that the row names.
        4 + 4 with four dummies (8, 6 and 12 extracted devices). Ten devices that stood only for
        mismatch or length elsewhere were merged. The bias copy of M1 keeps the finger width
        and carries 59.4 uA.
-     - ``chain`` prints ``chain_seconds`` at every corner on the extracted cells (1677 to
-       1770 s in the clean-clone run on 8 busy cores, over the 1620 s budget, so ``chain_time``
-       stays pending); the README gives each cell's extracted device count.
+     - ``chain`` prints ``chain_seconds`` at every corner on the extracted cells (1538 to
+       1666 s in the clean-clone run of commit 371627f on 8 busy cores, two corners over the
+       1620 s budget, so ``chain_time`` stays pending); the README gives each cell's extracted
+       device count.
    * - C2
      - CI used about 195 core-minutes, most of it in the 176 threshold runs of 71 trials and the
        four chains.
@@ -146,8 +147,9 @@ name their netlist, in the bench or record that the row names.
        with a narrower verify window, no repeat of a known trial and the search started from
        the untrimmed trip. The record of the trip before and after the bias trim moved to
        ``make bias-shift``.
-     - The clean-clone ``.ci/run`` with its user CPU time in the README (threshold runs of 31 to
-       37 trials and 10 to 21 s a die there).
+     - The clean-clone ``.ci/run`` with its user CPU time in the README (153 core-minutes for
+       commit 371627f, the model bench and its fault included; threshold runs of 31 to 38
+       trials and 14.6 s a die on average there).
    * - C3
      - The start-up row read dout in fixed windows, which missed the comparator's release or
        saw only a few microseconds after it.
