@@ -228,9 +228,9 @@ Extracted chain still over its time budget
    With the core extracted (8, 6 and 12 devices) and the ten merged devices, the chain took
    1677 to 1770 s a corner in one clean-clone run, 1771 to 1874 s in the next, which shared
    the machine with other runs, and 1538 to 1666 s in the run of commit 371627f, against
-   1620 s. The schematic chain alone took 1633 to 1675 s
-   on this machine, so most of the overrun was there before the cells were drawn. It stays on
-   the pending list.
+   1620 s. In the run of commit cac8572, with nothing else on the machine, it took 1319 to
+   1441 s, within the budget. The schematic chain alone had taken 1633 to 1675 s in an earlier
+   CI run, so the spread from the machine's load is larger than the cost of the drawn cells.
 
 Trim read a node that a tester cannot reach
    The trip point, the 0.5 mV pass or fail and the table's threshold were ref - det at the
