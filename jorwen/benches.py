@@ -46,9 +46,9 @@ def figure(name, value):
     print(f"{name} = {value:.6g}", flush=True)
 
 
-def open_die(setting):
+def open_die(setting, saves=()):
     log = (setting["folder"] / "ngspice.log").open("w")
-    deck = die_deck([f".include {setting['header']}"], setting["netlist"])
+    deck = die_deck([f".include {setting['header']}"], setting["netlist"], saves=saves)
     if setting["netlist"] is not None and not Path(setting["netlist"]).exists():
         raise TrimError(f"netlist {setting['netlist']} not found")
     (setting["folder"] / "die.sp").write_text("\n".join(deck) + "\n")
@@ -108,9 +108,9 @@ def threshold(setting):
     figure("seconds", clock.time() - started)
 
 
-def trimmed_die(setting):
+def trimmed_die(setting, saves=()):
     """Trim a die at 27 C and 1.8 V, write its table, then move it to the row's corner."""
-    die = open_die(setting)
+    die = open_die(setting, saves)
     tester = Tester(die, report=report, probe_gates=True)
     result = tester.trim(die_name(setting))
     write_table(setting["folder"] / "trim_table.csv", [result])

@@ -2,36 +2,17 @@
 
 import argparse
 import concurrent.futures
-import math
-import re
 import subprocess
 import sys
 from pathlib import Path
+
+from jorwen.figures import read_figures
 
 CORNERS = ["tt", "ss_cold"]
 SAMPLES = 3
 FIGURES = ["thr_code", "bias_code", "bit_errors", "eye_margin_mv", "rise_us", "fall_us",
            "supply_uw", "chain_seconds"]
 RECORD = Path("doc/chain_mismatch.rst")
-
-FIGURE_LINE = re.compile(r"^(\w+) = (\S+)$")
-
-
-def read_figures(text):
-    """Every 'name = number' line a bench printed; a garbled or infinite number fails."""
-    figures = {}
-    for line in text.splitlines():
-        match = FIGURE_LINE.match(line.strip())
-        if match:
-            try:
-                value = float(match.group(2))
-            except ValueError:
-                raise ValueError(f"unreadable figure: {line.strip()}") from None
-            if not math.isfinite(value):
-                raise ValueError(f"unreadable figure: {line.strip()}")
-            figures[match.group(1)] = value
-    return figures
-
 
 def config_for(corner):
     path = Path(f"build/mismatch/chain_mismatch_{corner}.toml")

@@ -3,7 +3,6 @@
 import csv
 import math
 import os
-import re
 import subprocess
 import sys
 import time as clock
@@ -11,11 +10,12 @@ from pathlib import Path
 
 import numpy as np
 
-from jorwen import model
-from jorwen.benches import (DRIFT_WINDOW_MV, HYSTERESIS_WINDOW_MV, die_name, environment, figure,
-                            move_to_corner, report)
-from jorwen.die import CARRIER_HZ, NgspiceDie, ROOT, die_deck
-from jorwen.trim import Tester, TrimError, write_table
+from jorwen import bits, model
+from jorwen.benches import (DRIFT_WINDOW_MV, HYSTERESIS_WINDOW_MV, environment, figure, report,
+                            trimmed_die)
+from jorwen.die import CARRIER_HZ, ROOT
+from jorwen.figures import read_figures
+from jorwen.trim import TrimError
 
 SAVES = ["xdut.xdet.d_rf", "rf_load", "xdut.outp", "xdut.outn", "xdut.ib_det", "xdut.ib_cm", "xdut.ib_bb"]
 BIAS_LINES = ["ib_det", "ib_cm", "ib_bb"]
@@ -38,43 +38,19 @@ CYCLE_STEPS = 24
 BASEBAND_SWEEP = "dec 20 1k 100meg"
 NOISE_SWEEP = "dec 20 1k 100meg"
 
-FIGURE_LINE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
-
-
 def read_printed(text, names):
-    """The figures that an ngspice run printed as 'name = number'; each one must be there."""
-    found = {}
-    for line in text.splitlines():
-        match = FIGURE_LINE.match(line.strip())
-        if match and match.group(1) in names:
-            try:
-                found[match.group(1)] = float(match.group(2))
-            except ValueError:
-                raise TrimError(f"unreadable figure: {line.strip()}") from None
+    """The named figures that an ngspice run printed; each one must be there."""
+    try:
+        found = read_figures(text)
+    except ValueError as error:
+        raise TrimError(str(error)) from None
     missing = [name for name in names if name not in found]
     if missing:
         raise TrimError("ngspice printed no " + ", ".join(missing))
-    bad = [name for name in names if not math.isfinite(found[name])]
-    if bad:
-        raise TrimError("ngspice printed a figure that is not a number: " + ", ".join(bad))
-    return found
+    return {name: found[name] for name in names}
 
 
 # Macro die: trim, trips, small signal, CW, noise
-
-def trimmed_model_die(setting):
-    log = (setting["folder"] / "ngspice.log").open("w")
-    deck = die_deck([f".include {setting['header']}"], setting["netlist"], saves=SAVES)
-    if not Path(setting["netlist"]).exists():
-        raise TrimError(f"netlist {setting['netlist']} not found")
-    (setting["folder"] / "die.sp").write_text("\n".join(deck) + "\n")
-    die = NgspiceDie(deck, log=log)
-    tester = Tester(die, report=report, probe_gates=True)
-    result = tester.trim(die_name(setting))
-    write_table(setting["folder"] / "trim_table.csv", [result])
-    move_to_corner(tester, setting)
-    return die, tester, result
-
 
 def small_signal(die, text):
     outcome = die.session.run_analysis(text)
@@ -138,15 +114,8 @@ def cw_detected(die, emf_peak, temperature):
         raise TrimError(f"CW transient ran at {trial.temperature} C, not {temperature} C")
     report(f"CW transient: {len(trial.time)} points in {clock.time() - started:.0f} s")
     die.set_carrier(0.0, [(0.0, 0.0), (1.0, 0.0)])
-    return window_mean(trial.time, trial.vectors["gate_diff"], CW_STOP - CW_WINDOW, CW_STOP) \
+    return bits.window_mean(trial.time, trial.vectors["gate_diff"], CW_STOP - CW_WINDOW, CW_STOP) \
         - float(trial.vectors["gate_diff"][0])
-
-
-def window_mean(time, values, start, stop):
-    inside = (time >= start) & (time <= stop)
-    if np.count_nonzero(inside) < 2:
-        raise TrimError("fewer than two points in the averaging window")
-    return float(np.trapezoid(values[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
 
 
 def bias_levels(die):
@@ -292,7 +261,7 @@ def run(setting):
     started = clock.time()
 
     # trimmed die and its trips at the corner
-    die, tester, result = trimmed_model_die(setting)
+    die, tester, result = trimmed_die(setting, SAVES)
     rising = tester.measure_rising_trip(result.threshold_mv, DRIFT_WINDOW_MV)
     falling = tester.measure_falling_trip(rising, HYSTERESIS_WINDOW_MV)
     report(f"trips at the corner: rising {tester.describe(rising)}, falling {tester.describe(falling)}")
@@ -363,7 +332,8 @@ def main():
     os.chdir(setting["folder"])
     try:
         run(setting)
-    except (TrimError, model.ModelError) as error:
+    # A block figure that a measurement or the model cannot read is a ValueError.
+    except (TrimError, ValueError) as error:
         print(f"model: FAILED: {error}", flush=True)
         return 1
     return 0

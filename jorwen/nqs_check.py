@@ -7,6 +7,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from jorwen.figures import read_figures
+
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 FIGURES = ["det25_mv", "det50_mv", "decay_us"]
 BENCH = "det_cw"
@@ -22,26 +24,8 @@ DIODE = "m.xdet.xmb.msky130_fd_pr__nfet_01v8_lvt"
 PAIR_PATH = "m.xdet.xpair"
 ROLES = {"MD": {"d_rf", "det"}, "MR": {"d_ref", "ref"}}
 
-FIGURE_LINE = re.compile(r"^(\w+)\s*=\s*(\S+)$")
 MODE_LINE = re.compile(r"^nqs_mode (\S+) (\S+)$")
 ERROR_LINE = re.compile(r"^\s*error\b", re.IGNORECASE)
-
-
-def read_figures(text):
-    """Every 'name = number' line of a deck's log, the last value of each name."""
-    figures = {}
-    for line in text.splitlines():
-        match = FIGURE_LINE.match(line.strip())
-        if not match:
-            continue
-        try:
-            value = float(match.group(2))
-        except ValueError:
-            raise ValueError(f"unreadable figure: {line.strip()}") from None
-        if not math.isfinite(value):
-            raise ValueError(f"unreadable figure: {line.strip()}")
-        figures[match.group(1)] = value
-    return figures
 
 
 def read_modes(text):

@@ -11,7 +11,7 @@ import textwrap
 import time as clock
 from pathlib import Path
 
-from jorwen.chain_mismatch import read_figures
+from jorwen.figures import read_figures
 
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 STRONG_DBM = [-10, -20, -30]

@@ -5,7 +5,7 @@ import pytest
 from fake_die import FakeDie
 from jorwen import benches
 from jorwen.trim import RESOLUTION_MV
-from jorwen.chain_mismatch import read_figures
+from jorwen.figures import read_figures
 
 # The die trims to bias code 9 and threshold code 26, at 2.465 mV on the pins at 27 C.
 DIE = dict(offset_mv=1.3, offset_per_bias=0.05, current_ua=9.2, gate_offset_mv=0.7,

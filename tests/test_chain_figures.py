@@ -7,7 +7,7 @@ import pytest
 
 from jorwen import benches, bits
 from jorwen.die import Trial
-from jorwen.chain_mismatch import read_figures
+from jorwen.figures import read_figures
 
 START = 1e-6
 SENT = bits.sent_bits()

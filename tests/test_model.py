@@ -125,7 +125,7 @@ def test_printed_figures_are_read_and_checked():
         read_printed(text, ["coupling", "decay_s"])
     with pytest.raises(TrimError, match="unreadable"):
         read_printed("decay_s = failed\n", ["decay_s"])
-    with pytest.raises(TrimError, match="not a number"):
+    with pytest.raises(TrimError, match="unreadable"):
         read_printed("decay_s = nan\n", ["decay_s"])
 
 

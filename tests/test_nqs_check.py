@@ -5,8 +5,7 @@ import math
 import pytest
 
 from jorwen import nqs_check
-from jorwen.nqs_check import (judge_variant, pair_devices, ratio_db, read_figures, read_modes,
-                              variant_deck)
+from jorwen.nqs_check import judge_variant, pair_devices, ratio_db, read_modes, variant_deck
 
 DECK_LOG = """\
 d25                 =  6.718613e-03 from=  1.150000e-05 to=  1.200000e-05
@@ -45,21 +44,6 @@ print det25_mv
 
 MD = "m.xdet.xpair.x0.msky130_fd_pr__nfet_01v8_lvt"
 MR = "m.xdet.xpair.x1.msky130_fd_pr__nfet_01v8_lvt"
-
-
-def test_figures_from_the_deck_log():
-    figures = read_figures(DECK_LOG)
-    assert figures["det25_mv"] == pytest.approx(6.718613)
-    assert figures["det50_mv"] == pytest.approx(21.57872)
-    assert figures["decay_us"] == pytest.approx(0.30137)
-    assert "d25" not in figures
-
-
-def test_garbled_figure_fails():
-    with pytest.raises(ValueError, match="unreadable"):
-        read_figures("det25_mv = 6.7e+0x\n")
-    with pytest.raises(ValueError, match="unreadable"):
-        read_figures("det50_mv = nan\n")
 
 
 def test_modes_read_back():
