@@ -319,3 +319,10 @@ Fault with no kit model
    current. The kit has no pfet_01v8 model for that length, so ngspice stopped at the netlist.
    The fault now makes the gate-bias diode ten times too wide, a width the kit covers, with the
    same effect on the decay.
+
+Model curve beyond the detector's fit
+   The model's curve of error rate and detected amplitude first ran to -30 dBm. The detector
+   is fitted at 0.4 to 1.6 times the -40 dBm drain amplitude, and above that the fitted
+   quartic term, which is negative, gave about half the square law's output at -30 dBm. The
+   curve and the sensitivity search now end at -36 dBm, inside the fit, and the strong inputs
+   are taken from the chain instead (``make overload``).
