@@ -175,8 +175,8 @@ row is met there. The DAC range at 1.9 V and 0 C is the one open case (see the l
 Electrical characteristics
 --------------------------
 
-Each transistor figure comes from the clean-clone CI run of commit cac8572 (``.ci/run``, on
-2026-12-22), which the Run column writes as "CI cac8572" beside the bench that printed it. Least
+Each transistor figure comes from the clean-clone CI run of commit 740afd5 (``.ci/run``, on
+2026-12-22), which the Run column writes as "CI 740afd5" beside the bench that printed it. Least
 and greatest are taken over the corners that the row runs at, and typical is tt. The threshold
 and bias rows run at tt, ss_cold and ff_hot only. In the Source column, "extracted" means that
 rf_fet, det_pair and bb_pair are simulated from their extracted netlists (capacitance only) and
@@ -202,7 +202,7 @@ A limit is the specification's unless the row says otherwise.
      - 0
      - bits
      - 0 at tt and at every corner
-     - CI cac8572, ``chain``
+     - CI 740afd5, ``chain``
      - extracted
    * - Supply power while receiving
      - 571
@@ -210,7 +210,7 @@ A limit is the specification's unless the row says otherwise.
      - 858
      - uW
      - at most 900 at tt
-     - CI cac8572, ``chain``
+     - CI 740afd5, ``chain``
      - extracted
    * - Latency, carrier on to dout at half vdd, mean over the pattern's edges
      - 0.23
@@ -218,7 +218,7 @@ A limit is the specification's unless the row says otherwise.
      - 0.26
      - us
      - none
-     - CI cac8572, ``chain``
+     - CI 740afd5, ``chain``
      - extracted
    * - Latency, carrier off to dout at half vdd, mean over the pattern's edges
      - 0.66
@@ -226,7 +226,7 @@ A limit is the specification's unless the row says otherwise.
      - 0.94
      - us
      - none
-     - CI cac8572, ``chain``
+     - CI 740afd5, ``chain``
      - extracted
    * - Eye margin, least distance of ref - det from the trip point at the bit centres
      - 1.88
@@ -234,7 +234,7 @@ A limit is the specification's unless the row says otherwise.
      - 2.02
      - mV
      - none
-     - CI cac8572, ``chain``
+     - CI 740afd5, ``chain``
      - extracted
    * - RF stage current with the port attached, trimmed bias
      - 220
@@ -242,7 +242,7 @@ A limit is the specification's unless the row says otherwise.
      - 301
      - uA
      - none
-     - CI cac8572, ``chain``
+     - CI 740afd5, ``chain``
      - extracted
    * - S11 at 2.45 GHz through Lm, bias code 10 untrimmed
      - -20.0
@@ -250,7 +250,7 @@ A limit is the specification's unless the row says otherwise.
      - -15.4
      - dB
      - at most -7
-     - CI cac8572, ``s11``
+     - CI 740afd5, ``s11``
      - extracted
    * - Least Edwards-Sinsky mu of the RF stage, 0.1 to 10 GHz
      - 1.026
@@ -258,7 +258,7 @@ A limit is the specification's unless the row says otherwise.
      - 1.036
      -
      - at least 1
-     - CI cac8572, ``rf_stab``
+     - CI 740afd5, ``rf_stab``
      - extracted
    * - Peak loop gain of the bias reference loop
      - -8.91
@@ -266,7 +266,7 @@ A limit is the specification's unless the row says otherwise.
      - -8.73
      - dB
      - at most -3
-     - CI cac8572, ``bias_loop``
+     - CI 740afd5, ``bias_loop``
      - schematic
    * - Threshold error after trim at 27 C, worst of 20 samples
      - 0.15
@@ -274,7 +274,7 @@ A limit is the specification's unless the row says otherwise.
      - 0.19
      - mV
      - at most 0.5
-     - CI cac8572, ``threshold``
+     - CI 740afd5, ``threshold``
      - extracted, mismatch run
    * - Threshold error at 0 and 70 C with the 27 C codes held, worst of 40
      - 0.21
@@ -282,7 +282,7 @@ A limit is the specification's unless the row says otherwise.
      - 0.27
      - mV
      - at most 1.0
-     - CI cac8572, ``threshold``
+     - CI 740afd5, ``threshold``
      - extracted, mismatch run
    * - Threshold error before trim, worst of 20 samples
      - 1.31
@@ -290,7 +290,7 @@ A limit is the specification's unless the row says otherwise.
      - 1.39
      - mV
      - recorded only
-     - CI cac8572, ``threshold``
+     - CI 740afd5, ``threshold``
      - extracted, mismatch run
    * - Bias current error after trim at 27 C
      - 0.13
@@ -298,7 +298,7 @@ A limit is the specification's unless the row says otherwise.
      - 2.66
      - %
      - at most 5
-     - CI cac8572, ``bias``
+     - CI 740afd5, ``bias``
      - extracted
    * - Bias settled after the end of a 10 us supply ramp
      - 0
@@ -306,7 +306,7 @@ A limit is the specification's unless the row says otherwise.
      - 0.33
      - us
      - at most 10
-     - CI cac8572, ``startup``
+     - CI 740afd5, ``startup``
      - extracted
    * - Bias settled after en rises
      - 1.93
@@ -314,7 +314,7 @@ A limit is the specification's unless the row says otherwise.
      - 2.77
      - us
      - at most 10
-     - CI cac8572, ``startup``
+     - CI 740afd5, ``startup``
      - extracted
    * - Highest dout from its release to 20 us after, no RF
      - 3e-7
@@ -322,7 +322,7 @@ A limit is the specification's unless the row says otherwise.
      - 4e-5
      - V
      - at most 0.17, the project's own row
-     - CI cac8572, ``startup``
+     - CI 740afd5, ``startup``
      - extracted
    * - Highest dout during the supply ramp
      - 0.004
@@ -330,7 +330,7 @@ A limit is the specification's unless the row says otherwise.
      - 0.291
      - V
      - recorded only
-     - CI cac8572, ``startup``
+     - CI 740afd5, ``startup``
      - extracted
    * - rf_fet transconductance into its drain at 2.45 GHz and 250 uA
      - 3.24
@@ -338,7 +338,7 @@ A limit is the specification's unless the row says otherwise.
      - 3.81
      - mS
      - at least 2.7, the cell's own row
-     - CI cac8572, ``rf_fet_gm``
+     - CI 740afd5, ``rf_fet_gm``
      - extracted cell alone
    * - det_pair offset, sigma of 100 samples at tt
      -
@@ -346,7 +346,7 @@ A limit is the specification's unless the row says otherwise.
      -
      - mV
      - at most 1.67, the cell's own row (missed)
-     - CI cac8572, ``det_match``
+     - CI 740afd5, ``det_match``
      - extracted cell alone
    * - bb_pair offset, sigma of 100 samples at tt
      -
@@ -354,7 +354,7 @@ A limit is the specification's unless the row says otherwise.
      -
      - mV
      - at most 0.5, the cell's own row
-     - CI cac8572, ``bb_offset``
+     - CI 740afd5, ``bb_offset``
      - extracted cell alone
    * - bb_pair offset, sigma of 20 samples at tt
      -
@@ -362,7 +362,7 @@ A limit is the specification's unless the row says otherwise.
      -
      - mV
      - at most 0.5, the cell's own row (missed)
-     - CI cac8572, ``bb_offset``
+     - CI 740afd5, ``bb_offset``
      - extracted cell alone
    * - Bit error rate at -40 dBm, with the noise estimate and the worst trimmed threshold
      - 6.5e-253
@@ -370,7 +370,7 @@ A limit is the specification's unless the row says otherwise.
      - 3.6e-173
      -
      - at most 1e-3
-     - CI cac8572, ``model``
+     - CI 740afd5, ``model``
      - model
    * - Bit error rate at -45 dBm, with the noise estimate
      - 1.1e-19
@@ -378,7 +378,7 @@ A limit is the specification's unless the row says otherwise.
      - 0.474
      -
      - 1e-3, stretch, gates nothing
-     - CI cac8572, ``model``
+     - CI 740afd5, ``model``
      - model
    * - Model against transistors on ref - det at -40 dBm, CW
      - 0.007
@@ -386,7 +386,7 @@ A limit is the specification's unless the row says otherwise.
      - 0.078
      - dB
      - at most 1.5
-     - CI cac8572, ``model``
+     - CI 740afd5, ``model``
      - model
    * - RF gain, port EMF to the detector's drain at 2.45 GHz
      - 15.60
@@ -394,7 +394,7 @@ A limit is the specification's unless the row says otherwise.
      - 16.42
      - dB
      - none
-     - CI cac8572, ``model``
+     - CI 740afd5, ``model``
      - model
    * - Detector output, settled ref - det at -40 dBm, quasi-static
      - 9.10
@@ -402,7 +402,7 @@ A limit is the specification's unless the row says otherwise.
      - 11.56
      - mV
      - none
-     - CI cac8572, ``model``
+     - CI 740afd5, ``model``
      - model
    * - Detector time constant, fitted to the decay after the carrier
      - 0.38
@@ -410,7 +410,7 @@ A limit is the specification's unless the row says otherwise.
      - 0.44
      - us
      - none
-     - CI cac8572, ``model``
+     - CI 740afd5, ``model``
      - model
    * - Baseband gain
      - 22.51
@@ -418,7 +418,7 @@ A limit is the specification's unless the row says otherwise.
      - 23.11
      - dB
      - none
-     - CI cac8572, ``model``
+     - CI 740afd5, ``model``
      - model
    * - Baseband pole
      - 595
@@ -426,7 +426,7 @@ A limit is the specification's unless the row says otherwise.
      - 819
      - kHz
      - none
-     - CI cac8572, ``model``
+     - CI 740afd5, ``model``
      - model
    * - Noise at the baseband input, estimate from .noise without carrier
      - 34.4
@@ -434,7 +434,7 @@ A limit is the specification's unless the row says otherwise.
      - 41.1
      - uV rms
      - none
-     - CI cac8572, ``model``
+     - CI 740afd5, ``model``
      - model, estimate
    * - Margin of a 0 against the falling trip, in noise sigma (estimate)
      - 28.0
@@ -442,7 +442,7 @@ A limit is the specification's unless the row says otherwise.
      - 33.9
      - sigma
      - none
-     - CI cac8572, ``model``
+     - CI 740afd5, ``model``
      - model, estimate
    * - Margin of a 1 against the rising trip, in noise sigma (estimate)
      - 184
@@ -450,7 +450,7 @@ A limit is the specification's unless the row says otherwise.
      - 291
      - sigma
      - none
-     - CI cac8572, ``model``
+     - CI 740afd5, ``model``
      - model, estimate
    * - Sensitivity, input power at a bit error rate of 1e-3
      - -45.26
@@ -458,10 +458,10 @@ A limit is the specification's unless the row says otherwise.
      - -44.12
      - dBm
      - none
-     - CI cac8572, ``model``
+     - CI 740afd5, ``model``
      - model
 
-The model's figures come from the ``model`` bench in the same clean-clone run (CI cac8572),
+The model's figures come from the ``model`` bench in the same clean-clone run (CI 740afd5),
 with the drawn cells extracted, and ``signoff sim signoff/jorwen.toml model`` at each corner on
 commit b464a87 gave the same figures. The noise is an estimate because ngspice's .noise
 analysis runs at the operating point without a carrier, and its devices are silent in a
@@ -490,7 +490,7 @@ estimate of 34 to 41 uV is about 1 % of the 3.5 mV edge. The -45 dBm stretch row
 ss_cold only. The model's ref - det at -45 dBm is 2.96 mV at ff_hot, 3.40 mV at tt and 3.48 mV
 at ss_hot against the 3.5 mV edge, so the row lacks 0.88, 0.26 and 0.16 dB of input power
 there (0.54, 0.10 and 0.02 mV of detected amplitude before the noise is counted). The chain
-received the pattern with no bit error at -40 dBm at every corner (CI cac8572) and at the
+received the pattern with no bit error at -40 dBm at every corner (CI 740afd5) and at the
 stronger inputs in the next section.
 
 The detector's conversion is stated as quasi-static, which is how the kit's BSIM4 model runs in
@@ -620,12 +620,12 @@ capacitance (``spice/offcore.spice``).
 
 Lm forms an L-match with the on-core shunt capacitor and gate network. Cb on the core blocks DC
 at rf_in, so the antenna side may sit at ground for DC, as the 50 ohm port does in every bench.
-Ld tunes the load of the RF stage and carries its DC current (220 to 301 uA trimmed, CI cac8572,
+Ld tunes the load of the RF stage and carries its DC current (220 to 301 uA trimmed, CI 740afd5,
 ``chain``). Its far end goes to vdd. The benches return Ld to the same ideal supply as the macro, so the impedance of
 a real supply at that end has not been simulated.
 
 With both coils at their nominal values, S11 at 2.45 GHz is -20.0 to -15.4 dB over the four
-corners (CI cac8572, ``s11``) and -20.8 to -15.1 dB at the crossings (``doc/crossings.rst``),
+corners (CI 740afd5, ``s11``) and -20.8 to -15.1 dB at the crossings (``doc/crossings.rst``),
 against the specification's -7 dB. The tuned load peaks at 2.38 to 2.42 GHz at the crossings
 (``rf_gain``). Ld sets that peak and Lm sets the match. No run has varied either coil, so the
 tolerance and the least Q that keep S11 and the gain in their rows are not known.
@@ -639,7 +639,7 @@ Start-up and mode changes
 
 The ``startup`` bench ramps vdd from 0 to the corner's supply in 10 us with en high and no RF,
 then takes en low and high again. The reference current is within 2 % of its settled value
-0 to 0.33 us after the end of the ramp and 1.93 to 2.77 us after en rises (CI cac8572, see the
+0 to 0.33 us after the end of the ramp and 1.93 to 2.77 us after en rises (CI 740afd5, see the
 table).
 
 The bias generator raises its internal ready signal once its current reaches about half the
@@ -654,7 +654,7 @@ At the crossings the release of dout came 9.1 to 37.9 us after the end of the su
 case is with every pin low, which includes bias code 0 and so the least current. A carrier that
 arrives before the release is not passed to dout. After the release, with no RF, dout stays below
 4e-5 V at every corner with the nominal codes, with MD shifted by 5 mV and by 9 mV either way, and
-with every pin low (CI cac8572, ``startup``). During the ramp itself the logic has no defined
+with every pin low (CI 740afd5, ``startup``). During the ramp itself the logic has no defined
 levels, and dout reached 0.291 V at ff_hot while vdd was near 0.53 V.
 
 The supply current with en low has not been simulated for the whole macro.
@@ -676,7 +676,7 @@ Layout
 The three core cells are drawn by the Magic scripts in ``layout/`` from the kit's device
 generators, and ``make layout`` writes them to ``build/layout/``. Every cell is DRC clean in the
 kit's KLayout deck and in Magic's full rules, and matches its schematic in LVS (Magic and netgen)
-in its own configuration ``signoff/CELL.toml``. The figures below come from CI cac8572.
+in its own configuration ``signoff/CELL.toml``. The figures below come from CI 740afd5.
 
 .. list-table::
    :header-rows: 1
@@ -826,6 +826,9 @@ These items are on ``signoff/pending``.
 * The DAC range at 1.9 V and 0 C is -5.87 to +5.89 mV at ss and ff, against 6 mV either way in
   the design. Every row holds at the crossings, and the trim runs at 1.8 V and 27 C, where the
   range is -6.12 to +6.11 mV.
+* The extracted chain took 1566 to 1652 s a corner in the clean-clone CI run of commit 740afd5,
+  two corners over a budget of 27 minutes (1620 s), and 1319 to 1441 s in the earlier clean-clone
+  run of the same work (commit cac8572).
 * At ff, 1.9 V and 0 C, dout chatters four times within 0.5 us at the rising trip of code 63
   before it settles (``cmp_dc`` with its crossings measured one by one), so the comparator has
   no working hysteresis at that code there. The hysteresis at codes 0 and 31 is normal at that

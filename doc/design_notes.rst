@@ -229,7 +229,9 @@ Extracted chain still over its time budget
    1677 to 1770 s a corner in one clean-clone run, 1771 to 1874 s in the next, which shared
    the machine with other runs, and 1538 to 1666 s in the run of commit 371627f, against
    1620 s. In the run of commit cac8572, with nothing else on the machine, it took 1319 to
-   1441 s, within the budget. The schematic chain alone had taken 1633 to 1675 s in an earlier
+   1441 s, within the budget, and in the run of commit 740afd5, again alone, 1566 to 1652 s.
+   The same work varies by about 20 % from run to run here, so the chain stays on the pending
+   list. The schematic chain alone had taken 1633 to 1675 s in an earlier
    CI run, so the spread from the machine's load is larger than the cost of the drawn cells.
 
 Trim read a node that a tester cannot reach

@@ -96,10 +96,10 @@ name their netlist, in the bench or record that the row names.
      - The simulation budget was set on the schematic and ignored the extracted devices.
      - Medium
      - The chain lets the truncation error set the step, so the carrier-off bits cost little.
-     - ``chain`` prints ``chain_seconds``: 1319 to 1441 s a corner with the core extracted in
-       the clean-clone run of commit cac8572, within the budget (now 27 minutes, C1), and 1538
-       to 1666 s in the run before, which shared the machine with two more chain runs. Earlier
-       runs on busier machines took up to 1874 s. The faults are aimed at the short ``startup``
+     - ``chain`` prints ``chain_seconds``: 1566 to 1652 s a corner with the core extracted in
+       the clean-clone run of commit 740afd5, two corners over the budget (now 27 minutes, C1),
+       so ``chain_time`` stays pending. The same work took 1319 to 1441 s (commit cac8572) and
+       1538 to 1666 s (commit 371627f), and earlier runs up to 1874 s. The faults are aimed at the short ``startup``
        and ``model`` benches and at det_pair's LVS.
    * - R10
      - A strong input drives the detector to the negative peak and needs about 5 us to recover.
@@ -137,10 +137,10 @@ name their netlist, in the bench or record that the row names.
        4 + 4 with four dummies (8, 6 and 12 extracted devices). Ten devices that stood only for
        mismatch or length elsewhere were merged. The bias copy of M1 keeps the finger width
        and carries 59.4 uA.
-     - ``chain`` prints ``chain_seconds`` at every corner on the extracted cells (1319 to
-       1441 s in the clean-clone run of commit cac8572, within the 1620 s budget, and 1538 to
-       1666 s in the run before on a busier machine); the README gives each cell's extracted
-       device count.
+     - ``chain`` prints ``chain_seconds`` at every corner on the extracted cells (1566 to
+       1652 s in the clean-clone run of commit 740afd5, two corners over the 1620 s budget, so
+       ``chain_time`` stays pending, and 1319 to 1441 s for the same work in the run of commit
+       cac8572); the README gives each cell's extracted device count.
    * - C2
      - CI used about 195 core-minutes, most of it in the 176 threshold runs of 71 trials and the
        four chains.
@@ -149,9 +149,9 @@ name their netlist, in the bench or record that the row names.
        with a narrower verify window, no repeat of a known trial and the search started from
        the untrimmed trip. The record of the trip before and after the bias trim moved to
        ``make bias-shift``.
-     - The clean-clone ``.ci/run`` with its user CPU time in the README (149 core-minutes for
-       commit cac8572, the model bench and its fault included; threshold runs of 31 to 38
-       trials and 9.5 s a die on average there).
+     - The clean-clone ``.ci/run`` with its user CPU time in the README (171 core-minutes for
+       commit 740afd5, the model bench and its fault included, and 149 to 153 for the same work
+       in two earlier runs; threshold runs of 31 to 38 trials and 11.6 s a die on average).
    * - C3
      - The start-up row read dout in fixed windows, which missed the comparator's release or
        saw only a few microseconds after it.

@@ -24,7 +24,7 @@ Every block is one SPICE subcircuit in `spice/`, on the kit's devices only.
 
 ## Results
 
-The figures below come from `.ci/run` (`make test`) in a clean clone of commit cac8572 on
+The figures below come from `.ci/run` (`make test`) in a clean clone of commit 740afd5 on
 2026-12-22, with an empty HOME and a copy of the shared documents beside it. `signoff run
 signoff/jorwen.toml` ended SIGNOFF PASS, with every row met and both planted faults caught.
 rf_fet ended SIGNOFF PASS, and det_pair and bb_pair SIGNOFF OPEN on their listed rows. Each figure is the worst
@@ -44,7 +44,7 @@ tt, ss_cold and ff_hot only, as the locked rows say.
 | `chain.eye_margin_mv` (mV) | 1.97 | 1.88 | 1.98 | 2.02 | | `chain` |
 | `chain.lna_ua` (µA, trimmed bias) | 250 | 220 | 262 | 301 | (design 250 at 27 °C) | `chain` |
 | `chain.detected_mv`, end of the first four 1s (mV) | 8.87 | 9.54 | 8.86 | 7.97 | | `chain` |
-| `chain.chain_seconds` (s, one thread) | 1439 | 1441 | 1391 | 1319 | (budget 1620) | `chain` |
+| `chain.chain_seconds` (s, one thread) | 1652 | 1637 | 1593 | 1566 | (budget 1620, listed) | `chain` |
 | s11: `s11.s11_db` (dB) | -20.0 | -15.6 | -15.4 | -20.0 | at most -7 | `s11` |
 | rf_stability: `rf_stab.mu_min` | 1.031 | 1.027 | 1.026 | 1.036 | at least 1 | `rf_stab` |
 | bias_loop: `bias_loop.loop_gain_db` (dB) | -8.80 | -8.82 | -8.91 | -8.73 | at most -3 | `bias_loop` |
@@ -67,13 +67,14 @@ netlist at tt (a mismatch row) or at the four corners.
 | bb_pair: bb_offset | `bb_offset.offset_mv`, sigma of 100 samples (mV) | 0.451 | | | | at most 0.5 |
 | bb_pair: bb_offset_20 | the same on 20 samples (mV) | 0.511 | | | | at most 0.5 (missed, listed) |
 
-The whole `.ci/run` took 28 minutes of wall time and 149 core-minutes of user CPU time on 8
-cores (`/usr/bin/time`, 8919 s), against a budget of 180 core-minutes. The chain runs took 93
-of those, the 180 threshold runs 29, and the model bench about 7 at the four corners and as
-much again under its planted fault. A machine of 2 cores was not tried. From the same CPU time
-it should take about 75 minutes there, within CI's 120. The chain's time depends on the load:
-in the run before, on commit 371627f with two more chain runs on the machine, it took 1538 to
-1666 s a corner and the whole run 153 core-minutes, with the same figures.
+The whole `.ci/run` took 31 minutes of wall time and 171 core-minutes of user CPU time on 8
+cores (`/usr/bin/time`, 10235 s), against a budget of 180 core-minutes. The chain runs took
+107 of those, the 180 threshold runs 35, and the model bench about 10 at the four corners and
+as much again under its planted fault. The same work has run at different speeds on this
+machine: the clean-clone runs of commits 371627f and cac8572 gave the same figures in 153 and
+149 core-minutes, with the chain at 1538 to 1666 s and 1319 to 1441 s a corner. A machine of 2
+cores was not tried. From the CPU time of the slowest run it should take about 90 minutes
+there, within CI's 120.
 
 Capacitance is the only parasitic extracted. With resistance extracted as well (a private run
 at tt, not in CI), the gain from the matched port voltage to rf_load fell from 23.1 to 21.9 dB,
