@@ -20,7 +20,7 @@ rport port 0 50
 * det_pair. A name that is not there stops the deck, so the start-up rows fail rather than pass.
 set detector_fingers = ( @m.xdut.xdet.xpair.x0.msky130_fd_pr__nfet_01v8_lvt[delvto] @m.xdut.xdet.xpair.x3.msky130_fd_pr__nfet_01v8_lvt[delvto] )
 
-save i(vmon) v(dout) v(vdd) v(en) v(xdut.xcmp.release)
+save i(vmon) i(vsup) v(dout) v(vdd) v(en) v(xdut.xcmp.release)
 
 * reference settling, seen at ibias_mon in test mode
 alter @vtest[dc] = 1.8
@@ -59,6 +59,14 @@ if final_enable < 5u
   let enable_us = 20
 end
 print supply_us enable_us
+
+* supply current with en low, over the last 5 us before en rises
+* The current is taken from the transient, since an operating point with en low can leave the
+* latches in any state.
+let w_standby = (time gt (t_en_rise - 5u)) * (time lt (t_en_rise - 0.5u))
+let standby = -mean(i(vsup) * w_standby) / mean(w_standby) * 1e6
+echo "standby_test_ua = $&standby"
+set standbys = ( "$&standby" )
 
 * dout in normal mode, from the comparator's release to 20 us after it
 * The detector pair is shifted by 5 mV and by 9 mV (3 sigma of the drawn pair) either way,
@@ -123,6 +131,10 @@ foreach name high low high3 low3 zero
   echo "ramp_{$name} = $&peak_ramp"
   set peaks = ( $peaks "$&peak_supply" "$&peak_enable" )
   set ramps = ( $ramps "$&peak_ramp" )
+  let w_standby = (time gt ($en_rise - 5u)) * (time lt ($en_rise - 0.5u))
+  let standby = -mean(i(vsup) * w_standby) / mean(w_standby) * 1e6
+  echo "standby_{$name}_ua = $&standby"
+  set standbys = ( $standbys "$&standby" )
   let next = $case + 1
   set case = "$&next"
 end
@@ -142,5 +154,14 @@ foreach peak $ramps
 end
 echo "dout peaks: $peaks"
 print dout_peak_v dout_ramp_peak_v
+
+* highest supply current with en low over every case
+let standby_ua = 0
+foreach current $standbys
+  if $current > standby_ua
+    let standby_ua = $current
+  end
+end
+print standby_ua
 .endc
 .end

@@ -178,6 +178,9 @@ def chain(setting):
     if abs(trial.temperature - setting["temperature"]) > 0.01:
         raise TrimError(f"chain ran at {trial.temperature} C, not {setting['temperature']} C")
     report(f"transient: {len(trial.time)} points in {clock.time() - sim_start:.0f} s")
+    mosfets = die.mosfets()
+    if mosfets <= 0:
+        raise TrimError("the chain's inventory counts no MOSFET")
 
     time = trial.time
     write_wave(setting["folder"] / "chain_wave.csv", time, carrier, trial.vectors["gate_diff"],
@@ -210,6 +213,9 @@ def chain(setting):
     figure("lna_ua", lna * 1e6)
     figure("detected_mv", detected * 1e3)
     figure("carrier_supply_ua", carrier_current * 1e6)
+    figure("time_points", len(time))
+    figure("mosfets", mosfets)
+    figure("mosfet_points", len(time) * mosfets)
     figure("chain_seconds", clock.time() - started)
 
 

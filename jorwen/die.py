@@ -3,6 +3,7 @@
 import dataclasses
 import math
 import os
+import re
 from pathlib import Path
 
 import numpy as np
@@ -32,6 +33,31 @@ SAVED = {
     "supply": "vsupply#branch",
     "load_coil": "vld#branch",
 }
+
+
+# ngspice's names for the MOSFET models that the inventory counts
+MOSFET_MODELS = {"Mos1", "Mos2", "Mos3", "Mos6", "Mos9", "BSIM1", "BSIM2", "BSIM3", "B3SOIFD",
+                 "B3SOIDD", "B3SOIPD", "BSIM3v0", "BSIM3v1", "BSIM3v32", "BSIM4", "BSIM4v5",
+                 "BSIM4v6", "BSIM4v7", "B4SOI", "HiSIM2", "HiSIMHV1", "HiSIMHV2", "VDMOS",
+                 "BSIMCMG"}
+_INVENTORY_ROW = re.compile(r"^(?:stdout\s+)?([A-Za-z][A-Za-z0-9_]*):\s*([0-9]+)\s*$")
+
+
+def count_mosfets(lines):
+    """MOSFET instances in the lines that ngspice's inventory command printed."""
+    rows = [line.strip() for line in lines if line.strip()]
+    header = [index for index, line in enumerate(rows) if line.endswith("Circuit Inventory")]
+    if not header:
+        raise NgspiceError("no circuit inventory in the output")
+    counts = {}
+    for line in rows[header[-1] + 1:]:
+        match = _INVENTORY_ROW.match(line)
+        if match is None:
+            raise NgspiceError(f"unread inventory line: {line!r}")
+        counts[match.group(1)] = int(match.group(2))
+    if not counts:
+        raise NgspiceError("the circuit inventory is empty")
+    return sum(count for name, count in counts.items() if name in MOSFET_MODELS)
 
 
 @dataclasses.dataclass
@@ -161,6 +187,10 @@ class NgspiceDie:
         self.session.command(f"alter @vrfamp[dc] = {emf_peak}")
         values = " ".join(f"{time:.9e} {level:.6f}" for time, level in envelope)
         self.session.command(f"alter @venv[pwl] = [ {values} ]")
+
+    def mosfets(self):
+        """MOSFET instances in the loaded circuit, each drawn finger one of them."""
+        return count_mosfets(self.session.command("inventory"))
 
     def set_option(self, text):
         self.session.command(f"option {text}")

@@ -172,6 +172,9 @@ class StubDie:
     def set_carrier(self, emf, carrier):
         self.emf, self.carrier = emf, carrier
 
+    def mosfets(self):
+        return 210
+
     def tran(self, stop, step=None, max_step=None, report_progress=False):
         time = uneven_time(stop)
         moments, levels = zip(*self.carrier)
@@ -211,6 +214,10 @@ def test_chain_prints_the_new_figures(monkeypatch, capsys, tmp_path):
     assert figures["bit_errors"] == 0
     assert figures["detected_mv"] == pytest.approx(5.0, rel=1e-3)
     assert figures["carrier_supply_ua"] == pytest.approx(400.0, rel=0.01)
+    points = len(uneven_time(benches.CHAIN_LEAD + len(SENT) * bits.BIT_PERIOD))
+    assert figures["time_points"] == points
+    assert figures["mosfets"] == 210
+    assert figures["mosfet_points"] == pytest.approx(210 * points, rel=1e-5)
 
     wave = np.loadtxt(tmp_path / "chain_wave.csv", delimiter=",", skiprows=1)
     header = (tmp_path / "chain_wave.csv").read_text().splitlines()[0]
@@ -235,3 +242,32 @@ def test_chain_refuses_a_bad_power(monkeypatch, capsys, tmp_path):
     assert status == 1
     assert "bit_errors" not in figures
     assert die.emf is None
+
+
+def test_mosfet_count_adds_every_mosfet_model():
+    from jorwen.die import count_mosfets
+    lines = ["stdout Circuit Inventory", "stdout ASRC: 1", "stdout BSIM4v5: 184",
+             "stdout Capacitor: 122", "stdout Mos1: 3", "stdout Resistor: 111"]
+    assert count_mosfets(lines) == 187
+    assert count_mosfets(["stdout Circuit Inventory", "stdout Resistor: 4"]) == 0
+
+
+def test_mosfet_count_reads_the_last_inventory():
+    from jorwen.die import count_mosfets
+    lines = ["stdout Circuit Inventory", "stdout BSIM4v5: 12",
+             "stdout Circuit Inventory", "stdout BSIM4v5: 200"]
+    assert count_mosfets(lines) == 200
+
+
+@pytest.mark.parametrize("lines", [
+    [],
+    ["stdout BSIM4v5: 184"],
+    ["stdout Circuit Inventory"],
+    ["stdout Circuit Inventory", "stdout BSIM4v5: many"],
+    ["stdout Circuit Inventory", "stderr Error: no circuit loaded"],
+])
+def test_mosfet_count_rejects_a_missing_or_garbled_inventory(lines):
+    from jorwen.die import count_mosfets
+    from jorwen.ngspice import NgspiceError
+    with pytest.raises(NgspiceError):
+        count_mosfets(lines)
