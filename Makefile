@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LAYOUT_CELLS := rf_fet det_pair bb_pair
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: setup demo unit layout signoff pending test clean step-check crossings chain-mismatch overload bias-shift nqs-check pictures plots FORCE
+.PHONY: setup demo unit layout signoff pending test clean step-check crossings chain-mismatch overload bias-shift nqs-check block-currents pictures plots FORCE
 
 setup:
 	$(PYTHON) -m pip install --quiet numpy pytest
@@ -53,6 +53,9 @@ chain-mismatch: setup layout
 
 nqs-check: setup layout
 	$(PYTHON) -m jorwen.nqs_check
+
+block-currents: setup layout
+	$(PYTHON) -m jorwen.block_currents
 
 # Chain at -30, -20 and -10 dBm, and -40 dBm at tt, each on one ngspice thread
 # Add OVERLOAD_FLAGS=--reuse to rewrite the record from the runs already made.
