@@ -54,3 +54,24 @@ def test_budget_edges_both_ways():
     assert judge_budget("cmp_dc.trip_code63_mv", -6.1) is True
     assert judge_budget("cmp_dc.trip_code63_mv", 6.1) is False
     assert judge_budget("bb_ac.idd_ua", 20.0) is None
+
+
+def test_hysteresis_and_edge_budgets():
+    assert judge_budget("cmp_dc.hyst_mv", 0.36) is False
+    assert judge_budget("cmp_dc.hyst_min_mv", 0.25) is True
+    assert judge_budget("cmp_dc.hyst_min_mv", 0.19) is False
+    assert judge_budget("cmp_dc.hyst_max_mv", 0.34) is True
+    assert judge_budget("cmp_dc.hyst_max_mv", 0.36) is False
+    assert judge_budget("cmp_dc.edges_max", 1) is True
+    assert judge_budget("cmp_dc.edges_max", 3) is False
+    assert judge_budget("cmp_dc.edges_min", 1) is True
+    assert judge_budget("cmp_dc.edges_min", 0) is False
+
+
+def test_edge_counts_from_the_deck_log():
+    figures = parse_figures("cmp_dc", "edges_rise_code63 = 1\nedges_fall_code63 = 5\n"
+                            "edges_max = 5.0000000000e+00\nedges_min = 1.0000000000e+00\n")
+    assert figures["cmp_dc.edges_fall_code63"] == 5
+    assert figures["cmp_dc.edges_rise_code63"] == 1
+    assert figures["cmp_dc.edges_max"] == 5
+    assert figures["cmp_dc.edges_min"] == 1
