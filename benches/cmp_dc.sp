@@ -193,7 +193,7 @@ foreach code $codes
   end
 end
 
-* step 1 mV across the code 31 rising trip, 8 us after the hold ends
+* step 1 mV across the code 31 rising trip, 30 us after the start and well after the hold
 let vlow = $trip31 * 1m - 0.5m
 let vhigh = $trip31 * 1m + 0.5m
 alterparam bit0 = 1

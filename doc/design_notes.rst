@@ -328,3 +328,60 @@ Model curve beyond the detector's fit
    quartic term, which is negative, gave about half the square law's output at -30 dBm. The
    curve and the sensitivity search now end at -36 dBm, inside the fit, and the strong inputs
    are taken from the chain instead (``make overload``).
+
+
+Comparator and threshold DAC
+----------------------------
+
+Steering switches cancelled the hysteresis
+   The 1/0.5 um switches that steer the hysteresis sink between the baseband outputs have
+   dout and its complement on their gates. Each dout edge coupled charge onto both outputs
+   and moved them by 0.1 to 0.4 mV referred to the baseband input, against the decision,
+   before the steered current could move them through the baseband pole. On the old
+   comparator at tt, ``cmp_dc`` counted 11 dout edges at the falling trip of code 19 and 5 at
+   code 31, and the coarse ramp at code 63 rose and fell at the same instant. The switches are
+   now 0.84/0.15 um, each with a 0.42/0.15 um dummy shorted across its input and driven in
+   antiphase, which takes back the charge of every edge. ``cmp_dc`` now sees exactly one edge
+   at every crossing of both trips, at six codes, at the four corners and the five crossings.
+
+Hysteresis over 0.35 mV when hot
+   The 28 nA sink gave 0.34 to 0.36 mV at ff and 70 C, over the 0.35 mV of the budget. The sink
+   is now 1/210 of the comparator's tail (six quarter fingers in series), which gives 0.25 to
+   0.30 mV at every corner and crossing, flat within 2 uV over the codes.
+
+Edge count placed on the chatter
+   The first version of the edge count found the falling trip on its coarse ramp as the first
+   fall after the first rise. On a chattering comparator that fall was the chatter itself, so
+   the fine window missed the falling trip. The coarse falling trip is now the first fall
+   after the ramp turns.
+
+Comparator bias turned round twice
+   The comparator took 5 uA sunk by bias_gen from a pfet diode of its own, mirrored it to an
+   nfet diode and then to the tail, 15 uA for a 5 uA tail. bias_gen now sources 1 uA into the
+   comparator's nfet diode, which mirrors 5:1 into the tail and feeds the hysteresis sink and
+   the hold timer. The comparator draws 7.4 uA at tt (6.4 uA from its supply and the 1 uA
+   sourced), against 16.3 uA before.
+
+Hold timer charged from the supply ramp
+   With the pfet diode gone, the hold timer was first discharged from vdd through an nfet
+   copy of the tail bias, held at vdd by two pfets while en or ready was low. During the
+   supply ramp those pfets cannot charge the 1.4 pF timer until vdd passes their threshold,
+   so the release node rose and dout reached 0.72 V during the ramp at tt (0.05 V before).
+   The timer is again held at vss, its state with the supply off, and charged by a pfet
+   diode fed from the tail bias, about 50 nA for a 16.6 us hold at tt.
+
+DAC range at 1.9 V and 0 C
+   The step must be at most 0.2 mV and the rising trips of codes 0 and 63 at least 6 mV either
+   side of zero, so 63 steps must span 12.0 to 12.6 mV. The span was 11.76 mV at ff, 1.9 V and
+   0 C and 12.31 mV at ff, 1.7 V and 70 C among the crossings, and 12.46 mV at ss_hot, a
+   spread of 6 % against the 5 % between the limits. The step falls by 1.9 % from 1.7 to 1.9 V
+   because the baseband tail (L = 1 um) carries more current at the higher supply, and it
+   rises by 3 to 4 % from 0 to 70 C because the pair's g_m per unit current falls when hot.
+   bias_gen's DAC sink is now 2.04/8 um for 2.2 % more current, and the fixed offset into outp
+   is 1.2 units instead of 1.5, which centres the range for the smaller hysteresis and the
+   comparator's offset of about -0.02 mV. The range then holds at every crossing by about
+   0.01 mV at ff, 1.9 V and 0 C, and the step holds at every crossing (0.1999 mV at ff, 1.7 V,
+   70 C and high passives), but it is 0.2025 mV at ss_hot, which stays on the pending list.
+   ``cmp_dc`` copies bias_gen's sink mirror instead of taking ideal currents, because the
+   sink's width ratio moves by 0.1 % with the process. A tail that holds its current against
+   the supply would bring the spread to about 4.3 %, inside the 5 %.
