@@ -373,8 +373,9 @@ Hold timer charged from the supply ramp
 DAC range at 1.9 V and 0 C
    The step must be at most 0.2 mV and the rising trips of codes 0 and 63 at least 6 mV either
    side of zero, so 63 steps must span 12.0 to 12.6 mV. The span was 11.76 mV at ff, 1.9 V and
-   0 C and 12.31 mV at ff, 1.7 V and 70 C among the crossings, and 12.46 mV at ss_hot, a
-   spread of 6 % against the 5 % between the limits. The step falls by 1.9 % from 1.7 to 1.9 V
+   0 C and 12.31 mV at ff, 1.7 V and 70 C among the crossings, and the span of the DAC as it
+   now stands moves by 6.2 % from ff, 1.9 V and 0 C (12.02 mV) to ss_hot (12.76 mV), against
+   the 5 % between the limits. The step falls by 1.9 % from 1.7 to 1.9 V
    because the baseband tail (L = 1 um) carries more current at the higher supply, and it
    rises by 3 to 4 % from 0 to 70 C because the pair's g_m per unit current falls when hot.
    bias_gen's DAC sink is now 2.04/8 um for 2.2 % more current, and the fixed offset into outp
