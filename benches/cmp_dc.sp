@@ -69,7 +69,7 @@ save v(diff) v(dout) v(vdd) i(vsup) i(vmcmp) i(vmdac)
 * 0.02 mV/us and a 10 ns step through 0.5 mV windows about them. The fine run starts 1 mV
 * under the rising trip, below the hysteresis band, so dout is released low, and counts
 * every dout edge from the start, the release included.
-set codes = ( 0 13 17 21 31 63 )
+set codes = ( 0 12 13 21 23 28 31 63 )
 set window = 0.25m
 set hyst_min = 1
 set hyst_max = -1

@@ -342,12 +342,15 @@ Steering switches cancelled the hysteresis
    code 31, and the coarse ramp at code 63 rose and fell at the same instant. The switches are
    now 0.84/0.15 um, each with a 0.42/0.15 um dummy shorted across its input and driven in
    antiphase, which takes back the charge of every edge. ``cmp_dc`` now sees exactly one edge
-   at every crossing of both trips, at six codes, at the four corners and the five crossings.
+   at every crossing of both trips, at eight codes, at the four corners and the five crossings.
 
 Hysteresis over 0.35 mV when hot
    The 28 nA sink gave 0.34 to 0.36 mV at ff and 70 C, over the 0.35 mV of the budget. The sink
    is now 1/210 of the comparator's tail (six quarter fingers in series), which gives 0.25 to
-   0.30 mV at every corner and crossing, flat within 2 uV over the codes.
+   0.30 mV at every corner and crossing, flat within 2 uV over the codes. The same length as
+   two 1 x 12 um devices, to save four devices in the chain, gave 23 % more current at tt and
+   0.353 mV at ff, 1.9 V and 0 C, because L = 12 um falls in another model bin than the tail's
+   4 um fingers, so the stack keeps the tail's finger.
 
 Edge count placed on the chatter
    The first version of the edge count found the falling trip on its coarse ramp as the first
@@ -368,7 +371,7 @@ Hold timer charged from the supply ramp
    supply ramp those pfets cannot charge the 1.4 pF timer until vdd passes their threshold,
    so the release node rose and dout reached 0.72 V during the ramp at tt (0.05 V before).
    The timer is again held at vss, its state with the supply off, and charged by a pfet
-   diode fed from the tail bias, about 50 nA for a 16.6 us hold at tt.
+   diode fed from the tail bias, about 60 nA for a 16.6 us hold at tt.
 
 DAC range at 1.9 V and 0 C
    The step must be at most 0.2 mV and the rising trips of codes 0 and 63 at least 6 mV either

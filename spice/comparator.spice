@@ -48,11 +48,11 @@ xholdpb hold ready vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.
 xholdna hold en holdmid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xholdnb holdmid ready vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* timer current, about 50 nA turned round by a pfet diode
+* timer current, about 60 nA turned round by a pfet diode
 xtimef timep ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=12 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtimed timep timep vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* hold timer, about 50 nA into 1.4 pF reaches the first inverter's threshold after about 16 us
+* hold timer, about 60 nA into 1.4 pF reaches the first inverter's threshold after about 16 us
 * The detector pair and the baseband amplifier need up to 10 us after ready to settle from a
 * cold start, and a mismatched pair reads as a carrier until then. The timer is held at vss,
 * its state with the supply off, so a supply ramp starts it held.
