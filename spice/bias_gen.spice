@@ -111,9 +111,9 @@ xmdet ib_det pg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.6 p
 xmsf ngs pg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=10 ad=0.58 as=0.58 pd=4.6 ps=4.6
 xmsn ngs ngs vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 m=2 ad=0.58 as=0.58 pd=4.6 ps=4.6
 xmbb ib_bb ngs vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 m=10 ad=0.58 as=0.58 pd=4.6 ps=4.6
-* 2 % over a tenth of the baseband's current, for the DAC's span of at least 12 mV with a step
-* of at most 0.2 mV. The span moves 4.7 % over supply and temperature against the 5 % between
-* those limits, so this width is set to 5 nm.
+* 2 % over a tenth of the baseband's current, for the DAC's span of at least 12 mV at 1.9 V
+* and 0 C. The span moves 6.2 % over the corners against the 5 % between that and a 0.2 mV
+* step, so this width is set to 5 nm and the step at ss_hot is 0.2025 mV.
 xmdac ib_dac ngs vss vss sky130_fd_pr__nfet_01v8 w=2.04 l=8 ad=0.59 as=0.59 pd=4.68 ps=4.68
 
 * Comparator bias, sourced
