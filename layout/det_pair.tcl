@@ -1,11 +1,15 @@
 # Detector pair layout
 
-# Fingers are placed dummy, MD, MR, MR, MD, dummy at a 2 um pitch, each on its own
-# diffusion, so MD and MR share one centroid. Every other finger is mirrored, which gives
-# each device one drain on each side and keeps the d_rf strips beside the dummies only.
-set pitch 2.0
+# Fingers are placed dummy, MD, MR, MR, MD, dummy, each on its own diffusion, so MD and MR
+# share one centroid. Every other finger is mirrored, which gives each device one drain on
+# each side and keeps the d_rf strips beside the dummies only.
 set roles {dummy md mr mr md dummy}
 set mirrored {0 0 1 0 1 0}
+
+# Finger size, the bias diode's, and a pitch that leaves 0.42 um between diffusions
+set finger_width 7.2
+set finger_length 1.8
+set pitch [expr {$finger_length + 1.0}]
 
 # Straps run on metal 2 over the fingers, one track per net, every track the same length.
 # The drains are kept on the outer tracks, so d_rf lies farthest from d_ref.
@@ -13,12 +17,14 @@ set track_y {d_rf 1.5 det 0.5 ref -0.5 d_ref -1.5}
 set drain_of {md d_rf mr d_ref}
 set source_of {md det mr ref}
 
-# Offsets inside one finger, from its centre (um)
-set strip_x 0.645
-set pad_inner 2.16
-set pad_outer 2.39
-set ring_x 1.5
-set ring_y 3.0
+# Offsets inside one finger, from its centre (um), as the kit's generator draws it
+set strip_x [expr {$finger_length / 2 + 0.145}]
+set strip_edge [expr {$strip_x + 0.115}]
+set pad_half [expr {$finger_length / 2 - 0.02}]
+set pad_inner [expr {$finger_width / 2 + 0.16}]
+set pad_outer [expr {$finger_width / 2 + 0.39}]
+set ring_x [expr {$finger_length / 2 + 1.0}]
+set ring_y [expr {$finger_width / 2 + 1.0}]
 
 proc um {value} {return "${value}um"}
 
@@ -42,7 +48,7 @@ proc port_label {name layer x y index} {
 puts "det_pair: drawing the finger"
 load det_pair_finger
 set finger [dict merge [sky130::sky130_fd_pr__nfet_01v8_lvt_defaults] \
-    {w 4 l 1 nf 1 guard 0}]
+    [list w $finger_width l $finger_length nf 1 guard 0]]
 sky130::sky130_fd_pr__nfet_01v8_lvt_draw $finger
 
 # Place the row
@@ -74,15 +80,15 @@ sky130::guard_ring [expr {$right - $left}] [expr {2 * $ring_y}] $ring
 foreach index [list 0 $last] edge [list $left $right] {
     set x [expr {$index * $pitch}]
     if {$index == 0} {
-        fill metal1 $edge -$pad_outer [expr {$x + 0.76}] $pad_outer
+        fill metal1 $edge -$pad_outer [expr {$x + $strip_edge}] $pad_outer
     } else {
-        fill metal1 [expr {$x - 0.76}] -$pad_outer $edge $pad_outer
+        fill metal1 [expr {$x - $strip_edge}] -$pad_outer $edge $pad_outer
     }
 }
 
 # Join the gates above and below the row
-set first_x [expr {$pitch - 0.48}]
-set last_x [expr {($last - 1) * $pitch + 0.48}]
+set first_x [expr {$pitch - $pad_half}]
+set last_x [expr {($last - 1) * $pitch + $pad_half}]
 fill metal1 $first_x $pad_inner $last_x $pad_outer
 fill metal1 $first_x -$pad_outer $last_x -$pad_inner
 

@@ -3,12 +3,14 @@
 
 * Fingers are placed D R R D between two grounded dummies, which LVS drops.
 * Each finger is the gate-bias diode's size, so the channel of MD is U_T / (2 I).
+* 7.2/1.8 um keeps the diode's W/L at 3.2 times the area of a 4/1 um finger, for a
+* pair offset sigma near 1.5 mV.
 
 * cold detector, no drain bias
-xmd1 d_rf gate det vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmd2 d_rf gate det vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmd1 d_rf gate det vss sky130_fd_pr__nfet_01v8_lvt w=7.2 l=1.8 nf=1 ad=2.088 as=2.088 pd=14.98 ps=14.98
+xmd2 d_rf gate det vss sky130_fd_pr__nfet_01v8_lvt w=7.2 l=1.8 nf=1 ad=2.088 as=2.088 pd=14.98 ps=14.98
 
 * replica, same size and bias, no RF
-xmr1 d_ref gate ref vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmr2 d_ref gate ref vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmr1 d_ref gate ref vss sky130_fd_pr__nfet_01v8_lvt w=7.2 l=1.8 nf=1 ad=2.088 as=2.088 pd=14.98 ps=14.98
+xmr2 d_ref gate ref vss sky130_fd_pr__nfet_01v8_lvt w=7.2 l=1.8 nf=1 ad=2.088 as=2.088 pd=14.98 ps=14.98
 .ends det_pair
