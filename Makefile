@@ -62,13 +62,13 @@ overload: setup layout
 	$(PYTHON) -m jorwen.overload --jobs $(OVERLOAD_JOBS) $(OVERLOAD_FLAGS)
 
 # Layout pictures for the README and the datasheet
-# bb_pair is 488 um tall, so only the centre of its array is shown.
+# bb_pair is 300 um tall, so only the centre of its array is shown.
 KLAYOUT_PNG := klayout -zz -r layout/png.py
 
 pictures: layout
 	$(KLAYOUT_PNG) -rd gds=build/layout/rf_fet.gds -rd png=doc/layout_rf_fet.png
 	$(KLAYOUT_PNG) -rd gds=build/layout/det_pair.gds -rd png=doc/layout_det_pair.png
-	$(KLAYOUT_PNG) -rd gds=build/layout/bb_pair.gds -rd png=doc/layout_bb_pair.png -rd window=-2,-14,10,14
+	$(KLAYOUT_PNG) -rd gds=build/layout/bb_pair.gds -rd png=doc/layout_bb_pair.png -rd window=-2,-14,16.4,14
 
 # Trip before and after the bias trim on the mismatch samples
 # Narrow it with BIAS_SHIFT_SAMPLES, for example 1-3.

@@ -1,21 +1,21 @@
 # Baseband pair layout
 
-# Two rows of six fingers, ABBA over BAAB between dummies, at a 1.6 um pitch. A is the
-# inp side and B the inn side. Every other finger is mirrored, so neighbours face each
-# other on tail or on a shared drain, and each side has two drains on each hand.
+# Two rows of eight fingers, ABBAABBA over BAABBAAB between dummies, at a 1.6 um pitch.
+# A is the inp side and B the inn side. Every other finger is mirrored, so neighbours face
+# each other on tail or on a drain of the same side.
 set pitch 1.6
 set rows {
-    top {dummy a b b a dummy}
-    bottom {dummy b a a b dummy}
+    top {dummy a b b a a b b a dummy}
+    bottom {dummy b a a b b a a b dummy}
 }
-set mirrored {0 0 1 0 1 0}
+set mirrored {0 0 1 0 1 0 1 0 1 0}
 set net_of {
     a {gate inp drain outn}
     b {gate inn drain outp}
 }
 
 # Rows face each other across a 5.2 um channel, from the diffusion edges (um).
-set finger_width 240.0
+set finger_width 144.0
 set half_gap 2.6
 set row_y [dict create top [expr {$half_gap + $finger_width / 2}] \
     bottom [expr {-$half_gap - $finger_width / 2}]]
@@ -26,7 +26,7 @@ set pad_near 0.205
 set pad_far 0.435
 set dummy_x 0.51
 set ring_x 1.5
-set ring_y [expr {$half_gap + $finger_width + 1.1}]
+set ring_y [expr {$half_gap + $finger_width + 3.0}]
 
 # Metal 2 rails over each row near the channel, mirrored so outn and outp swap places
 set rail_y {
@@ -40,7 +40,14 @@ set track_y {
     top {inp 1.6 inn 0.6}
     bottom {inp -0.6 inn -1.6}
 }
-set centre [expr {2.5 * $pitch}]
+set centre [expr {4.5 * $pitch}]
+
+# Metal 2 gate tracks beyond each row's far end, so every gate is strapped at both ends.
+# The gate columns run on over the row to reach them.
+set far_edge [expr {$half_gap + $finger_width}]
+set far_track_y [dict create \
+    top [dict create inp [expr {$far_edge + 1.2}] inn [expr {$far_edge + 2.2}]] \
+    bottom [dict create inp [expr {-$far_edge - 2.2}] inn [expr {-$far_edge - 1.2}]]]
 set column_x [dict create \
     inp [expr {$centre - $pitch}] \
     outn [expr {$centre - $pitch / 2}] \
@@ -79,7 +86,7 @@ set finger [dict merge [sky130::sky130_fd_pr__pfet_01v8_defaults] \
 sky130::sky130_fd_pr__pfet_01v8_draw $finger
 
 # Place both rows
-puts "bb_pair: placing two rows of six fingers"
+puts "bb_pair: placing two rows of eight fingers"
 load bb_pair
 box values 0 0 0 0
 dict for {row roles} $rows {
@@ -126,6 +133,9 @@ foreach row {top bottom} {
     dict for {net y} [dict get $track_y $row] {
         fill metal2 $span_left [expr {$y - 0.2}] $span_right [expr {$y + 0.2}]
     }
+    dict for {net y} [dict get $far_track_y $row] {
+        fill metal2 $span_left [expr {$y - 0.2}] $span_right [expr {$y + 0.2}]
+    }
 }
 dict for {net x} $column_x {
     set ends {}
@@ -136,8 +146,13 @@ dict for {net x} $column_x {
             lappend ends [dict get $track_y $row $net]
         }
     }
-    set low [expr {min([lindex $ends 0], [lindex $ends 1]) - 0.2}]
-    set high [expr {max([lindex $ends 0], [lindex $ends 1]) + 0.2}]
+    foreach row {top bottom} {
+        if {[dict exists $far_track_y $row $net]} {
+            lappend ends [dict get $far_track_y $row $net]
+        }
+    }
+    set low [expr {min(0, [tcl::mathfunc::min {*}$ends]) - 0.2}]
+    set high [expr {max(0, [tcl::mathfunc::max {*}$ends]) + 0.2}]
     fill metal3 [expr {$x - 0.2}] $low [expr {$x + 0.2}] $high
     foreach y $ends {
         via2_at $x $y
@@ -160,6 +175,14 @@ foreach row {top bottom} {
         fill metal1 [expr {$x - 0.15}] [expr {min($pad_y, $stub_end)}] \
             [expr {$x + 0.15}] [expr {max($pad_y, $stub_end)}]
         via1_at $x $gate_y
+
+        # strap the far end of the gate too
+        set far_pad_y [expr {$sign * ($far_edge + $pad_near)}]
+        set far_y [dict get $far_track_y $row [dict get $net_of $side gate]]
+        set far_end [expr {$far_y + $sign * 0.13}]
+        fill metal1 [expr {$x - 0.15}] [expr {min($far_pad_y, $far_end)}] \
+            [expr {$x + 0.15}] [expr {max($far_pad_y, $far_end)}]
+        via1_at $x $far_y
     }
 }
 
