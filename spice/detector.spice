@@ -4,18 +4,18 @@
 * detector and replica, gates on the ib_det line
 xpair d_rf d_ref det ref ib_det vss det_pair
 
-* gate-bias diode, half of MD
-* At zero drain bias the channel of MD is then U_T / (2 I(ib_det)), about 65 kOhm, which with the
-* 3.5 pF of the baseband pair's gates keeps the decay near 0.25 us.
-xmb ib_det ib_det ib_cm vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* gate-bias diode, one finger of MD
+* At zero drain bias the channel of MD is then near U_T / (2 I(ib_det)), about 45 kOhm at 0.3 uA,
+* which with the 3.5 pF of the baseband pair's gates keeps the decay's tail near 0.25 us.
+xmb ib_det ib_det ib_cm vss sky130_fd_pr__nfet_01v8_lvt w=7.2 l=1.8 nf=1 ad=2.088 as=2.088 pd=14.98 ps=14.98
 * gate line decoupling keeps the carrier off the detector gate
 xcg ib_det vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
-* RF coupling, 200 fF against about 10 fF on d_rf passes about 95 % of the tank swing
-xcc rf_load d_rf sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* RF coupling, 390 fF against about 75 fF of MD's channel on d_rf passes 84 % of the tank swing
+xcc rf_load d_rf sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 * replica coupling to vdd matches the load seen by d_ref
-xccr vdd d_ref sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-* drain return to v_cm, 10 kOhm is far above the 325 ohm of Cc and adds 15 % to the decay
+xccr vdd d_ref sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+* drain return to v_cm, 10 kOhm is far above the 170 ohm of Cc and adds 20 % to the decay
 xrd ib_cm d_rf vss sky130_fd_pr__res_high_po w=0.35 l=10.5
 xrdr ib_cm d_ref vss sky130_fd_pr__res_high_po w=0.35 l=10.5
 
