@@ -14,8 +14,8 @@ xpair inp inn outp outn tail tail bb_pair
 xloadp outp vss vss sky130_fd_pr__res_high_po w=1.41 l=375
 xloadn outn vss vss sky130_fd_pr__res_high_po w=1.41 l=375
 
-* pole capacitor across the loads
-xpole outp outn sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* pole capacitor across the loads, 0.8 pF for about 630 kHz in the macro with the larger pair
+xpole outp outn sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * test enable inverter
 xteninvp test_en_b test_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
