@@ -28,7 +28,7 @@ vamp amp 0 pwl(0 0 8u 0 8.01u 25m 12u 25m 12.01u 0 14u 0 14.01u 50m 18u 50m 18.0
 set md_fingers = ( @m.xdet.xpair.x0.msky130_fd_pr__nfet_01v8_lvt[delvto] @m.xdet.xpair.x5.msky130_fd_pr__nfet_01v8_lvt[delvto] )
 
 * 3 sigma of the drawn pair's offset (det_offset, 1.58 mV on 100 samples)
-set shifts = ( 4.73m -4.73m )
+set shifts = ( 4.74m -4.74m )
 
 run
 

@@ -328,3 +328,41 @@ Model curve beyond the detector's fit
    quartic term, which is negative, gave about half the square law's output at -30 dBm. The
    curve and the sensitivity search now end at -36 dBm, inside the fit, and the strong inputs
    are taken from the chain instead (``make overload``).
+
+
+Redrawn detector and baseband pairs
+-----------------------------------
+
+Detector pair loads the tank
+   MD, MR and the gate-bias diode went from 4/1 um to 7.2/1.8 um fingers, two a side, for a
+   ``det_offset`` of 1.58 mV against 1.67 mV. The channel of MD at zero drain bias is a gate
+   capacitance to an AC ground, about 2.8 fF/um2 even when the device is nearly off, so d_rf
+   grew from 26 to 74 fF at 2.45 GHz. With the 200 fF coupling capacitor, ``det_cw`` lost
+   29 % of its detected level, and ``rf_gain`` at tt gave 25.0 mV at d_rf against 38.7 mV,
+   with the tank's peak moved from 2.40 to 2.25 GHz. Cc is now 390 fF, which gives 26.1 mV
+   with the load coil unchanged. Retuning the coil for the added 30 to 40 fF (17.8 nH) gave
+   33.7 mV in a trial run. The loss that remains comes from the lower tank impedance of a
+   smaller coil at the same Q, so the pair's matching costs about 1.2 dB of drain amplitude.
+
+Decay with the larger pair
+   ``det_cw`` now fits a least-squares line to log(ref - det) between 60 % and 10 % of the
+   level after the 50 mV carrier, which spans the same part of the decay as the model's two
+   windows, and runs the pair as drawn and with both MD fingers shifted by 3 sigma either way.
+   At the old 0.2 uA of gate bias the tail was 0.33 us at tt before the shift. At 0.3 uA, the
+   top of the allowed range, the worst case (MD shifted up) is 0.26 to 0.29 us over the four
+   corners, with ss_hot the slowest. The higher bias also lowers the detected level by about
+   6 %.
+
+Finger names in benches
+   Magic numbers the redrawn det_pair's fingers in another order, so MD's fingers are now
+   ``x0`` and ``x5``, and ``x3`` is a dummy. A bench that shifts a dummy runs without error,
+   so ``det_cw`` checks that its shifts move the decay both ways and fails its row otherwise.
+
+Baseband pair as a shorter array
+   Two rows of eight 144 um fingers, strapped at both gate ends, replace the four 240 um
+   fingers a side. The cell is 17.9 x 299.7 um. A 4 to 1 outline at this gate area would
+   need about 19 fingers a side, 22 more devices in the extracted chain, which its
+   MOSFET-point budget does not allow. At 128 um fingers the first 20 samples gave 0.518 mV,
+   so the fingers were lengthened to 144 um, 20 % more area than before. The larger pair
+   lowered the pole in ``bb_ac`` by about 4 %, and the pole capacitor went from 0.97 to
+   0.8 pF to keep the macro's pole above 600 kHz.
