@@ -366,3 +366,19 @@ Baseband pair as a shorter array
    so the fingers were lengthened to 144 um, 20 % more area than before. The larger pair
    lowered the pole in ``bb_ac`` by about 4 %, and the pole capacitor went from 0.97 to
    0.8 pF to keep the macro's pole above 600 kHz.
+
+Decay on the real baseband load
+   The model bench fits the decay on the detector with the whole baseband amplifier as its
+   load and with the bias lines held by ideal sources at the trimmed die's levels. It gives
+   0.40 us at tt and 0.42 us at ss_cold with the redrawn pairs, against 0.41 us before, while
+   ``det_cw`` gives 0.25 us at tt for the pair as drawn. Trial runs of the model's own
+   detector deck at tt gave 0.28 us with the amplifier replaced by the 3.5 pF stand-in, and
+   0.36 us with the amplifier kept and the bias lines fed by the bench's currents, so the
+   amplifier's load slows the tail by about 1.4 times and the ideal bias lines by about
+   1.1 times. The gate bias is already at its 0.3 uA limit. The 0.3 us budget is therefore met
+   on ``det_cw`` only, and not in the model.
+
+Tank detuned by the larger pair
+   In the model at tt the redrawn detector gives 26.0 mV at d_rf at -40 dBm against 38.8 mV
+   before, and the sensitivity at a rate of 1e-3 falls from -44.7 to -41.4 dBm. The same run
+   with the load coil at 17.8 nH gave 33.6 mV and -43.6 dBm. The load coil was not changed here.
