@@ -16,9 +16,9 @@ rport port 0 50
 
 .control
 * threshold shift of MD in det_pair, one entry for each finger
-* x0 and x3 are MD's two fingers (xmd1 and xmd2 in the schematic) as Magic extracts the drawn
+* x0 and x5 are MD's two fingers (xmd1 and xmd2 in the schematic) as Magic extracts the drawn
 * det_pair. A name that is not there stops the deck, so the start-up rows fail rather than pass.
-set detector_fingers = ( @m.xdut.xdet.xpair.x0.msky130_fd_pr__nfet_01v8_lvt[delvto] @m.xdut.xdet.xpair.x3.msky130_fd_pr__nfet_01v8_lvt[delvto] )
+set detector_fingers = ( @m.xdut.xdet.xpair.x0.msky130_fd_pr__nfet_01v8_lvt[delvto] @m.xdut.xdet.xpair.x5.msky130_fd_pr__nfet_01v8_lvt[delvto] )
 
 save i(vmon) i(vsup) v(dout) v(vdd) v(en) v(xdut.xcmp.release)
 
@@ -69,7 +69,8 @@ echo "standby_test_ua = $&standby"
 set standbys = ( "$&standby" )
 
 * dout in normal mode, from the comparator's release to 20 us after it
-* The detector pair is shifted by 5 mV and by 9 mV (3 sigma of the drawn pair) either way,
+* The detector pair is shifted by 5 mV (just over 3 sigma of the drawn pair, 1.58 mV) and by
+* 9 mV either way,
 * and then every pin is low. The release
 * is the last rise of the comparator's release node in each phase, so a glitch during the
 * ramp cannot stand for it. A phase with no release, or too little time after it, fails.
