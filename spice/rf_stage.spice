@@ -5,19 +5,17 @@
 xfet rf_load g cg vss rf_fet
 
 * load damping, sets the stage gain and widens the tank against detuning
-xrl vdd rf_load vss sky130_fd_pr__res_high_po w=1.41 l=13.2
+xrl vdd rf_load vss sky130_fd_pr__res_high_po w=1.41 l=18
 
 * DC block and shunt match capacitor
 xcb rf_in g sky130_fd_pr__cap_mim_m3_1 w=38 l=38
 xcm g vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
-* gate bias, one finger of M1 under a one-finger copy of M2
-* The copies keep the finger widths of rf_fet, so they carry a quarter of the stage current
-* (59 uA for 250 uA at tt). That puts the block about 3 % over its 300 uA budget, which is
-* taken because six narrower fingers would add four extracted devices to a chain near its
-* time budget, while the supply stays well under 900 uW.
-xb1 mir ib vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=1 ad=3.72 as=3.72 pd=24.62 ps=24.62
-xb2 ib cg mir vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.86 as=1.86 pd=12.62 ps=12.62
+* gate bias, a half-width finger of M1 under a half-width finger of M2
+* The copy carries an eighth of the stage current (23.4 uA for about 204 uA at tt). Fingers
+* narrower than 6 um fall in another model bin and no longer hold the ratio.
+xb1 mir ib vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.86 as=1.86 pd=12.62 ps=12.62
+xb2 ib cg mir vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.93 as=0.93 pd=6.62 ps=6.62
 xcib ib vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xrg ib g vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 
