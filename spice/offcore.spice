@@ -1,5 +1,5 @@
 * Off-core match and load coils
-.subckt offcore port rf_in rf_load vdd vss lm=10n ld=21.3n
+.subckt offcore port rf_in rf_load vdd vss lm=10n ld=17n
 
 * series match coil, Q of 8 at 2.45 GHz
 lm port lm_mid {lm}
