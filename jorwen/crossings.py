@@ -25,7 +25,7 @@ BENCHES = ["rf_stab", "s11", "rf_gain", "det_cw", "bb_ac", "cmp_dc", "bias_dc", 
 BUDGETS = {
     "rf_gain.match_gain_db": (9, None),
     "rf_gain.stage_gain_db": (9, None),
-    "det_cw.decay_us": (None, 0.4),
+    "det_cw.decay_us": (None, 0.3),
     "bb_ac.gain_db": (20, 30),
     "bb_ac.pole_khz": (600, None),
     "bb_ac.noise_uv": (None, 150),
