@@ -49,8 +49,8 @@ def test_budget_edges_both_ways():
     assert judge_budget("cmp_dc.hyst_mv", 0.3) is True
     assert judge_budget("cmp_dc.hyst_mv", 0.45) is False
     assert judge_budget("cmp_dc.hyst_mv", 0.15) is False
-    assert judge_budget("det_cw.decay_us", 0.39) is True
-    assert judge_budget("det_cw.decay_us", 0.41) is False
+    assert judge_budget("det_cw.decay_us", 0.29) is True
+    assert judge_budget("det_cw.decay_us", 0.31) is False
     assert judge_budget("cmp_dc.trip_code63_mv", -6.1) is True
     assert judge_budget("cmp_dc.trip_code63_mv", 6.1) is False
     assert judge_budget("bb_ac.idd_ua", 20.0) is None
