@@ -1,14 +1,21 @@
 Detector CW response
 .include spice/detector.spice
+.include spice/bb_amp.spice
 
 * bias from the bench, stand-in for the bias generator
-iidet vdd ib_det dc 0.3u
+iidet vdd ib_det dc 0.6u
 iicm vdd ib_cm dc 1u
 xdet rf_load det ref ib_det ib_cm en test_en vdd 0 detector
 
-* baseband pair gates as a load
-cinp ref 0 3.5p
-cinn det 0 3.5p
+* baseband amplifier as the load, with its bench tail current and its next stage's inputs
+* Its input pair's gate capacitance and the feedback through it to the loaded outputs set
+* the decay's tail, so a plain capacitor in its place reads the decay about 1.4 times fast.
+iibb ibb 0 dc 10u
+xbb ref det test_p test_n outp outn ibb en test_en vdd 0 bb_amp
+coutp outp 0 30f
+coutn outn 0 30f
+vtp test_p 0 0.55
+vtn test_n 0 0.55
 
 vdd vdd 0 {vdd}
 ven en_d 0 {vdd}

@@ -104,8 +104,10 @@ xmst pg st vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.4 ps=
 * 117 units of 0.2 uA for the eighth-stage bias copy in rf_stage, about 204 uA in the stage at tt
 xmrf ib_rf pg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=117 ad=0.58 as=0.58 pd=4.6 ps=4.6
 xmcm ib_cm pg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=5 ad=0.58 as=0.58 pd=4.6 ps=4.6
-* 0.3 uA of detector gate bias, 1.5 units set by width, keeps its decay within 0.3 us
-xmdet ib_det pg vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.6 ps=6.6
+* 0.6 uA of detector gate bias, three whole units
+* A 3 um unit set by width gave 0.25 uA, not 0.3 uA, because narrower and wider pfets fall in
+* other model bins. The decay on the real baseband load needs the higher current.
+xmdet ib_det pg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=3 ad=0.58 as=0.58 pd=4.6 ps=4.6
 
 * Sink mirror, fed 2 uA
 * A separate L 8 nfet in moderate inversion gives the sunk outputs far lower DIBL than the core nfets.

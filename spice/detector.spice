@@ -5,8 +5,7 @@
 xpair d_rf d_ref det ref ib_det vss det_pair
 
 * gate-bias diode, one finger of MD
-* At zero drain bias the channel of MD is then near U_T / (2 I(ib_det)), about 45 kOhm at 0.3 uA,
-* which with the 3.5 pF of the baseband pair's gates keeps the decay's tail near 0.25 us.
+* At zero drain bias the channel of MD is then near U_T / (2 I(ib_det)), about 21 kOhm at 0.6 uA.
 xmb ib_det ib_det ib_cm vss sky130_fd_pr__nfet_01v8_lvt w=7.2 l=1.8 nf=1 ad=2.088 as=2.088 pd=14.98 ps=14.98
 * gate line decoupling keeps the carrier off the detector gate
 xcg ib_det vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
