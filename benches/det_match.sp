@@ -3,10 +3,10 @@ det_match: channel mismatch of the detector pair at zero drain bias
 
 .param vcm=0.55
 
-* gate line from a gate-bias diode as in the detector, 0.3 uA with its source at v_cm
+* gate line from a gate-bias diode as in the detector, 0.6 uA with its source at v_cm
 vsup vdd 0 {vdd}
 vcm cm 0 {vcm}
-iidet vdd bias dc 0.3u
+iidet vdd bias dc 0.6u
 xmb bias bias cm 0 sky130_fd_pr__nfet_01v8_lvt w=7.2 l=1.8 nf=1 ad=2.088 as=2.088 pd=14.98 ps=14.98
 vshift bias gate dc 0
 
