@@ -1,47 +1,57 @@
-RF stage stability between rf_in and rf_load
+RF stage stability with its package, from the rf_in pin to the rf_load pin
 .include ../spice/rf_stage.spice
+.include ../spice/offcore.spice
 
-* supplies and enable
+* supplies and enable on the board
 vdd vdd 0 {vdd}
 ven en_d 0 {vdd}
 ren en_d en 1k
 
-* gate-bias current, stand-in for the bias generator
-iib vdd ib 59.4u
+* RF stage behind its bonds, with the detector and wire load that rf_load carries in the macro
+xpackage rf_in_pin rf_load_pin vdd 0 rf_in rf_load vdd_die vss_die package
+xrf rf_in rf_load ib en vdd_die vss_die rf_stage
+cdet rf_load vss_die 30f
 
-* RF stage, with the detector and wire load that rf_load carries in the macro
-xrf rf_in rf_load ib en vdd 0 rf_stage
-cdet rf_load 0 30f
+* gate-bias current, stand-in for the bias generator
+iib vdd_die ib 23.4u
 
 * drain bias tee, ideal, so that only the 50 ohm ports load the stage
-lfeed vdd rf_load 1m
-cblock rf_load out 1u
+lfeed vdd rf_load_pin 1m
+cblock rf_load_pin out 1u
 
-* 50 ohm ports
-vp1 rf_in 0 dc 0 ac 1 portnum 1 z0 50
+* 50 ohm ports on the package pins
+vp1 rf_in_pin 0 dc 0 ac 1 portnum 1 z0 50
 vp2 out 0 dc 0 ac 1 portnum 2 z0 50
 
 .control
-sp dec 100 0.1g 10g
+sp dec 100 0.1g 20g
 
-* Edwards-Sinsky mu over the band
+* Edwards-Sinsky mu
 let delta = s_1_1 * s_2_2 - s_1_2 * s_2_1
 let s11_conj = real(s_1_1) - j(imag(s_1_1))
 let mu = (1 - mag(s_1_1)^2) / (mag(s_2_2 - delta * s11_conj) + mag(s_1_2 * s_2_1))
 
-* find the least mu and its frequency
+* find the least mu to 10 GHz and to 20 GHz
 let mu_real = real(mu)
 let points = length(mu_real)
 let index = 0
 let least = 0
+let least_20 = 0
 while index < points
-  if mu_real[index] < mu_real[least]
-    let least = index
+  if real(frequency[index]) < 10.001e9
+    if mu_real[index] < mu_real[least]
+      let least = index
+    end
+  end
+  if mu_real[index] < mu_real[least_20]
+    let least_20 = index
   end
   let index = index + 1
 end
 let mu_min = mu_real[least]
 let mu_min_ghz = real(frequency[least]) / 1e9
-print mu_min mu_min_ghz
+let mu_min_20ghz = mu_real[least_20]
+let mu_min_20ghz_at = real(frequency[least_20]) / 1e9
+print mu_min mu_min_ghz mu_min_20ghz mu_min_20ghz_at
 .endc
 .end

@@ -75,13 +75,13 @@ def testbench_lines(saves=()):
     """The tester around the macro, with every pin driven through a source impedance.
 
     The port and the test inputs also carry small-signal sources, at zero until an AC or noise
-    analysis sets them.
+    analysis sets them. The macro's supply and ground pins sit behind their package bonds.
     """
-    pins = " ".join(["vdd", "0", "rf_in", "rf_load", "en", "test_en", "test_p", "test_n"]
+    pins = " ".join(["vdd_pad", "vss_pad", "rf_in", "rf_load", "en", "test_en", "test_p", "test_n"]
                     + THR_PINS + BIAS_PINS + ["ibias_mon", "dout"])
     lines = [
         f"xdut {pins} jorwen",
-        "xoff port rf_in rf_load vdd_ld 0 offcore",
+        "xoff port vdd_ld vdd 0 rf_in rf_load vdd_pad vss_pad offcore",
         "vsupply vdd 0 dc 1.8",
         "vld vdd vdd_ld dc 0",
         f"brf port_carrier 0 v = v(rf_amp) * v(rf_env) * sin({2 * math.pi * CARRIER_HZ:.10e} * time)",

@@ -101,8 +101,8 @@ xmsoff st enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1
 xmst pg st vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.4 ps=1.4
 
 * Sourced outputs
-* 297 units of 0.2 uA for the quarter-stage bias copy in rf_stage, 250 uA in the stage at tt
-xmrf ib_rf pg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=297 ad=0.58 as=0.58 pd=4.6 ps=4.6
+* 117 units of 0.2 uA for the eighth-stage bias copy in rf_stage, about 204 uA in the stage at tt
+xmrf ib_rf pg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=117 ad=0.58 as=0.58 pd=4.6 ps=4.6
 xmcm ib_cm pg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=5 ad=0.58 as=0.58 pd=4.6 ps=4.6
 xmdet ib_det pg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.6 ps=4.6
 

@@ -1,16 +1,33 @@
-* Off-core match and load coils
-.subckt offcore port rf_in rf_load vdd vss lm=10n ld=21.3n
+* Off-core match, load coils and package
 
-* series match coil, Q of 8 at 2.45 GHz
-lm port lm_mid {lm}
-rlm lm_mid rf_in {6.2832 * 2.45e9 * lm / 8}
+* Package
+* Extraction gives no inductance, so the bonds are bench elements here. The bonds are lossless,
+* which is the pessimistic case for the RF stage's stability.
+.subckt package rf_in_pin rf_load_pin supply ground rf_in rf_load vdd vss
 
-* load coil, Q of 8 at 2.45 GHz
-ld vdd ld_mid {ld}
-rld ld_mid rf_load {6.2832 * 2.45e9 * ld / 8}
+* bond wires, 1 nH a signal or supply bond and 0.5 nH in the ground return
+lbond_in rf_in_pin rf_in 1n
+lbond_load rf_load_pin rf_load 1n
+lbond_vdd supply vdd 1n
+lbond_vss vss ground 0.5n
 
 * pad estimates
 cpad_in rf_in vss 0.15p
 cpad_load rf_load vss 0.15p
+.ends package
 
+* Board and package around the macro
+* rf_in, rf_load, vdd and vss are the die's pads. coil is the board end of the load coil, kept
+* apart from supply so that a bench can read the coil current.
+.subckt offcore port coil supply ground rf_in rf_load vdd vss lm=11.6n ld=17.9n
+
+* series match coil, Q of 8 at 2.45 GHz
+lm port lm_mid {lm}
+rlm lm_mid rf_in_pin {6.2832 * 2.45e9 * lm / 8}
+
+* load coil, Q of 8 at 2.45 GHz
+ld coil ld_mid {ld}
+rld ld_mid rf_load_pin {6.2832 * 2.45e9 * ld / 8}
+
+xpackage rf_in_pin rf_load_pin supply ground rf_in rf_load vdd vss package
 .ends offcore

@@ -2,24 +2,34 @@
 .subckt rf_stage rf_in rf_load ib en vdd vss
 
 * amplifier
-xfet rf_load g cg vss rf_fet
+* The 200 ohm gate resistor takes gain off M1 above the band, where the ground bond couples
+* the pads and the stage loses its unconditional stability.
+xrgs g gm1 vss sky130_fd_pr__res_high_po w=1.41 l=0.87
+xfet rf_load gm1 cg vss rf_fet
 
-* load damping, sets the stage gain and widens the tank against detuning
-xrl vdd rf_load vss sky130_fd_pr__res_high_po w=1.41 l=13.2
+* load damping
+* The resistor to vdd holds mu at 0.1 GHz (about 1 + 100 ohm over the output resistance), and
+* the 2 kOhm snubber damps rf_load from 4 to 20 GHz with little loss in the band.
+xrl vdd rf_load vss sky130_fd_pr__res_high_po w=1.41 l=18
+xrs rf_load snub vss sky130_fd_pr__res_high_po w=1.41 l=8.7
+xcs snub vss sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
+
+* supply decoupling, damped
+* The series resistor damps the loop of the supply and ground bonds through this capacitor.
+xrdec vdd dec vss sky130_fd_pr__res_high_po w=5.73 l=0.41
+xcdec dec vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
 * DC block and shunt match capacitor
-xcb rf_in g sky130_fd_pr__cap_mim_m3_1 w=38 l=38
-xcm g vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcb rf_in g sky130_fd_pr__cap_mim_m3_1 w=45 l=45
+xcm g vss sky130_fd_pr__cap_mim_m3_1 w=7.4 l=7.4
 
-* gate bias, one finger of M1 under a one-finger copy of M2
-* The copies keep the finger widths of rf_fet, so they carry a quarter of the stage current
-* (59 uA for 250 uA at tt). That puts the block about 3 % over its 300 uA budget, which is
-* taken because six narrower fingers would add four extracted devices to a chain near its
-* time budget, while the supply stays well under 900 uW.
-xb1 mir ib vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=1 ad=3.72 as=3.72 pd=24.62 ps=24.62
-xb2 ib cg mir vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.86 as=1.86 pd=12.62 ps=12.62
+* gate bias, a half-width finger of M1 under a half-width finger of M2
+* The copy carries an eighth of the stage current (23.4 uA for about 204 uA at tt). Fingers
+* narrower than 6 um fall in another model bin and no longer hold the ratio.
+xb1 mir ib vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.86 as=1.86 pd=12.62 ps=12.62
+xb2 ib cg mir vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.93 as=0.93 pd=6.62 ps=6.62
 xcib ib vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-xrg ib g vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xrg ib g vss sky130_fd_pr__res_high_po w=1.41 l=2.75
 
 * cascode gate, two diodes fed from vdd while enabled
 xpon rc_top en_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
