@@ -1,6 +1,6 @@
 RF pair transconductance at the stage current
 * The cell alone, biased by bench sources: drain at vdd as the load coil holds it, cascode gate
-* at the stage's nominal 1.4 V, and the gate voltage found for 250 uA.
+* at the stage's nominal 1.4 V, and the gate voltage found for the stage current of 204 uA.
 
 vdrain d 0 {vdd}
 vcg cg 0 1.4
@@ -8,10 +8,10 @@ vgate g 0 dc 0.6 ac 1
 xdut d g cg 0 rf_fet
 
 .control
-* find the gate voltage for 250 uA
+* find the gate voltage for 204 uA
 dc vgate 0.3 1.2 1m
 let id = -i(vdrain)
-meas dc vg_bias find v(g) when id=250u
+meas dc vg_bias find v(g) when id=204u
 alter vgate dc = vg_bias
 
 * short-circuit transconductance into the drain at the carrier

@@ -328,3 +328,30 @@ Model curve beyond the detector's fit
    quartic term, which is negative, gave about half the square law's output at -30 dBm. The
    curve and the sensitivity search now end at -36 dBm, inside the fit, and the strong inputs
    are taken from the chain instead (``make overload``).
+
+RF stage behind its package
+---------------------------
+
+Unstable through the ground bond
+   With the package in the off-core model (1 nH on rf_in, rf_load and vdd, 0.5 nH in the
+   ground return, 0.15 pF on each RF pad), the RF stage of the first cut fell to a mu of 0.82
+   at 6.2 GHz at tt and 0.83 at 5.8 GHz at ss_hot. The ground bond alone gave 0.89. The pads,
+   the gate network and the stage all return through the same bond, which couples rf_in to
+   rf_load passively (S12 and S21 both near 0.3 at 5.8 GHz) while both ports are nearly
+   lossless there. A resistor at the cascode gate made it worse, a ground pin of the stage's
+   own (with the pads on either ground) reached only 0.85 to 0.93, and each single damping
+   element moved the dip down towards the band. The stage now has a 200 ohm resistor in series
+   with M1's gate, a 2 kOhm and 37 fF snubber from rf_load to vss and a damped 2 pF supply
+   capacitor (23 ohm in series) between vdd and vss, which gave mu of 1.021 to 1.027 at the
+   four corners to 20 GHz.
+
+Low-frequency mu set by the load resistor
+   With the stage nearly unilateral at 0.1 GHz, mu there is 1/|S22|, about 1 + 100 ohm over
+   the resistance at rf_load. The three times larger damping resistor of the power trial gave
+   1.010 at ss_hot, so the resistor to vdd is held near 4.1 kOhm (1.36 times the first cut's)
+   to keep mu at 1.02 at the high resistor corner.
+
+Narrow bias copy out of ratio
+   A 1:10 copy of 4.8 um fingers ran the stage at 282 uA for 20 uA, a ratio of 14, because
+   that width falls in another model bin. The copy is 6 um and 3 um, half a finger of M1 and
+   of M2, for a ratio of 8.7 (203 uA for 23.5 uA at tt).
