@@ -19,7 +19,7 @@ cpad_load rf_load vss 0.15p
 * Board and package around the macro
 * rf_in, rf_load, vdd and vss are the die's pads. coil is the board end of the load coil, kept
 * apart from supply so that a bench can read the coil current.
-.subckt offcore port coil supply ground rf_in rf_load vdd vss lm=11.6n ld=17.9n
+.subckt offcore port coil supply ground rf_in rf_load vdd vss lm=10.4n ld=17.5n
 
 * series match coil, Q of 8 at 2.45 GHz
 lm port lm_mid {lm}

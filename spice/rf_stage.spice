@@ -2,26 +2,30 @@
 .subckt rf_stage rf_in rf_load ib en vdd vss
 
 * amplifier
-* The 200 ohm gate resistor takes gain off M1 above the band, where the ground bond couples
+* The 180 ohm gate resistor takes gain off M1 above the band, where the ground bond couples
 * the pads and the stage loses its unconditional stability.
-xrgs g gm1 vss sky130_fd_pr__res_high_po w=1.41 l=0.87
+xrgs g gm1 vss sky130_fd_pr__res_high_po w=1.41 l=0.76
 xfet rf_load gm1 cg vss rf_fet
 
 * load damping
 * The resistor to vdd holds mu at 0.1 GHz (about 1 + 100 ohm over the output resistance), and
-* the 2 kOhm snubber damps rf_load from 4 to 20 GHz with little loss in the band.
+* the 1.2 kOhm snubber damps rf_load from 4 to 20 GHz with little loss in the band.
 xrl vdd rf_load vss sky130_fd_pr__res_high_po w=1.41 l=18
-xrs rf_load snub vss sky130_fd_pr__res_high_po w=1.41 l=8.7
-xcs snub vss sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
+xrs rf_load snub vss sky130_fd_pr__res_high_po w=1.41 l=5.1
+xcs snub vss sky130_fd_pr__cap_mim_m3_1 w=3.65 l=3.65
 
 * supply decoupling, damped
 * The series resistor damps the loop of the supply and ground bonds through this capacitor.
-xrdec vdd dec vss sky130_fd_pr__res_high_po w=5.73 l=0.41
-xcdec dec vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+xrdec vdd dec vss sky130_fd_pr__res_high_po w=5.73 l=0.31
+xcdec dec vss sky130_fd_pr__cap_mim_m3_1 w=42 l=42
 
 * DC block and shunt match capacitor
 xcb rf_in g sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 xcm g vss sky130_fd_pr__cap_mim_m3_1 w=7.4 l=7.4
+
+* gate snubber, 4.3 kOhm and 61 fF, damps the gate above the band
+xrgd g gsnub vss sky130_fd_pr__res_high_po w=1.41 l=18.6
+xcgd gsnub vss sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
 
 * gate bias, a half-width finger of M1 under a half-width finger of M2
 * The copy carries an eighth of the stage current (23.4 uA for about 204 uA at tt). Fingers
