@@ -341,9 +341,19 @@ Unstable through the ground bond
    lossless there. A resistor at the cascode gate made it worse, a ground pin of the stage's
    own (with the pads on either ground) reached only 0.85 to 0.93, and each single damping
    element moved the dip down towards the band. The stage now has a 200 ohm resistor in series
-   with M1's gate, a 2 kOhm and 37 fF snubber from rf_load to vss and a damped 2 pF supply
-   capacitor (23 ohm in series) between vdd and vss, which gave mu of 1.021 to 1.027 at the
-   four corners to 20 GHz.
+   with M1's gate, a 1.2 kOhm and 27 fF snubber from rf_load to vss, a 4.3 kOhm and 61 fF
+   snubber on the gate and a damped 3.5 pF supply capacitor (17 ohm in series) between vdd
+   and vss, which gave mu of 1.020 to 1.027 at the four corners to 20 GHz.
+
+Detector drive lost to the damping
+   The damping that holds mu at 1.02 with the package costs the stage about 3.3 dB in the band
+   (about 2 dB in the rf_load snubber, 0.7 dB in the gate resistor and 0.6 dB in the gate
+   snubber), and the stage current of 204 uA about 1.6 dB more. drain_mv in rf_gain fell from
+   36.4 to 42.3 mV to 20.6 to 22.8 mV over the four corners, and the model at tt read 2.9 mV of
+   ref - det at -40 dBm and a bit error rate of 0.16. This is not fixed yet. A damping network
+   that is lossless in the band is needed, and no on-core element tried here (series and
+   shunt RC at the gate, rf_in and rf_load, a cascode gate resistor, a separate ground pin
+   and a damped supply capacitor) gave mu of 1.02 with less than about 3 dB of in-band loss.
 
 Low-frequency mu set by the load resistor
    With the stage nearly unilateral at 0.1 GHz, mu there is 1/|S22|, about 1 + 100 ohm over
