@@ -9,7 +9,7 @@ xfet rf_load gm1 cg vss rf_fet
 
 * load damping
 * The resistor to vdd holds mu at 0.1 GHz (about 1 + 100 ohm over the output resistance), and
-* the 1.2 kOhm snubber damps rf_load from 4 to 20 GHz with little loss in the band.
+* the 1.2 kOhm snubber damps rf_load from 4 to 20 GHz at a cost of about 2 dB in the band.
 xrl vdd rf_load vss sky130_fd_pr__res_high_po w=1.41 l=18
 xrs rf_load snub vss sky130_fd_pr__res_high_po w=1.41 l=5.1
 xcs snub vss sky130_fd_pr__cap_mim_m3_1 w=3.65 l=3.65
