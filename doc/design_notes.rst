@@ -442,3 +442,40 @@ Tank detuned by the larger pair
    In the model at tt the redrawn detector gives 26.0 mV at d_rf at -40 dBm against 38.8 mV
    before, and the sensitivity at a rate of 1e-3 falls from -44.7 to -41.4 dBm. The same run
    with the load coil at 17.8 nH gave 33.6 mV and -43.6 dBm. The load coil was not changed here.
+
+RF stage behind its package
+---------------------------
+
+Unstable through the ground bond
+   With the package in the off-core model (1 nH on rf_in, rf_load and vdd, 0.5 nH in the
+   ground return, 0.15 pF on each RF pad), the RF stage of the first cut fell to a mu of 0.82
+   at 6.2 GHz at tt and 0.83 at 5.8 GHz at ss_hot. The ground bond alone gave 0.89. The pads,
+   the gate network and the stage all return through the same bond, which couples rf_in to
+   rf_load passively (S12 and S21 both near 0.3 at 5.8 GHz) while both ports are nearly
+   lossless there. A resistor at the cascode gate made it worse, a ground pin of the stage's
+   own (with the pads on either ground) reached only 0.85 to 0.93, and each single damping
+   element moved the dip down towards the band. The stage now has a 200 ohm resistor in series
+   with M1's gate, a 1.2 kOhm and 27 fF snubber from rf_load to vss, a 4.3 kOhm and 61 fF
+   snubber on the gate and a damped 3.5 pF supply capacitor (17 ohm in series) between vdd
+   and vss, which gave mu of 1.020 to 1.027 at the four corners to 20 GHz.
+
+Detector drive lost to the damping
+   The damping that holds mu at 1.02 with the package costs the stage about 3.3 dB in the band
+   (about 2 dB in the rf_load snubber, 0.7 dB in the gate resistor and 0.6 dB in the gate
+   snubber), and the stage current of 204 uA about 1.6 dB more. drain_mv in rf_gain fell from
+   36.4 to 42.3 mV to 20.6 to 22.8 mV over the four corners, and the model at tt read 2.9 mV of
+   ref - det at -40 dBm and a bit error rate of 0.16. This is not fixed yet. A damping network
+   that is lossless in the band is needed, and no on-core element tried here (series and
+   shunt RC at the gate, rf_in and rf_load, a cascode gate resistor, a separate ground pin
+   and a damped supply capacitor) gave mu of 1.02 with less than about 3 dB of in-band loss.
+
+Low-frequency mu set by the load resistor
+   With the stage nearly unilateral at 0.1 GHz, mu there is 1/|S22|, about 1 + 100 ohm over
+   the resistance at rf_load. The three times larger damping resistor of the power trial gave
+   1.010 at ss_hot, so the resistor to vdd is held near 4.1 kOhm (1.36 times the first cut's)
+   to keep mu at 1.02 at the high resistor corner.
+
+Narrow bias copy out of ratio
+   A 1:10 copy of 4.8 um fingers ran the stage at 282 uA for 20 uA, a ratio of 14, because
+   that width falls in another model bin. The copy is 6 um and 3 um, half a finger of M1 and
+   of M2, for a ratio of 8.7 (203 uA for 23.5 uA at tt).
