@@ -5,11 +5,11 @@
 .include spice/jorwen.spice
 .include spice/offcore.spice
 
-xdut vdd_pad vss_pad rf_in rf_load en test_en test_p test_n thr0 thr1 thr2 thr3 thr4 thr5
+xdut vdd_pad vss_pad vss_rf_pad rf_in rf_load en test_en test_p test_n thr0 thr1 thr2 thr3 thr4 thr5
 + bias0 bias1 bias2 bias3 ibias_mon dout jorwen
 
 * board, coils and package, with the load coil's current read in vld
-xoff port vdd_ld vdd 0 rf_in rf_load vdd_pad vss_pad offcore
+xoff port vdd_ld vdd 0 rf_in rf_load vdd_pad vss_pad vss_rf_pad offcore
 vld vdd vdd_ld dc 0
 
 * code pins through 1 kOhm at threshold code 19 and bias code 10, the nominal codes

@@ -8,8 +8,8 @@ ven en_d 0 {vdd}
 ren en_d en 1k
 
 * RF stage behind its bonds, with the detector and wire load that rf_load carries in the macro
-xpackage rf_in_pin rf_load_pin vdd 0 rf_in rf_load vdd_die vss_die package
-xrf rf_in rf_load ib en vdd_die vss_die rf_stage
+xpackage rf_in_pin rf_load_pin vdd 0 rf_in rf_load vdd_die vss_die vss_rf package
+xrf rf_in rf_load ib en vdd_die vss_die vss_rf rf_stage
 cdet rf_load vss_die 30f
 
 * gate-bias current, stand-in for the bias generator

@@ -103,11 +103,12 @@ def testbench_lines(saves=()):
     The port and the test inputs also carry small-signal sources, at zero until an AC or noise
     analysis sets them. The macro's supply and ground pins sit behind their package bonds.
     """
-    pins = " ".join(["vdd_pad", "vss_pad", "rf_in", "rf_load", "en", "test_en", "test_p", "test_n"]
+    pins = " ".join(["vdd_pad", "vss_pad", "vss_rf_pad", "rf_in", "rf_load", "en", "test_en",
+                     "test_p", "test_n"]
                     + THR_PINS + BIAS_PINS + ["ibias_mon", "dout"])
     lines = [
         f"xdut {pins} jorwen",
-        "xoff port vdd_ld vdd 0 rf_in rf_load vdd_pad vss_pad offcore",
+        "xoff port vdd_ld vdd 0 rf_in rf_load vdd_pad vss_pad vss_rf_pad offcore",
         "vsupply vdd 0 dc 1.8",
         "vld vdd vdd_ld dc 0",
         f"brf port_carrier 0 v = v(rf_amp) * v(rf_env) * sin({2 * math.pi * CARRIER_HZ:.10e} * time)",

@@ -1,9 +1,9 @@
 * Jorwen wake-up receiver
-.subckt jorwen vdd vss rf_in rf_load en test_en test_p test_n thr0 thr1 thr2 thr3 thr4 thr5
+.subckt jorwen vdd vss vss_rf rf_in rf_load en test_en test_p test_n thr0 thr1 thr2 thr3 thr4 thr5
 + bias0 bias1 bias2 bias3 ibias_mon dout
 
 * signal path
-xrf rf_in rf_load ib_rf en vdd vss rf_stage
+xrf rf_in rf_load ib_rf en vdd vss vss_rf rf_stage
 xdet rf_load det ref ib_det ib_cm en test_en vdd vss detector
 xbb ref det test_p test_n outp outn ib_bb en test_en vdd vss bb_amp
 xdac thr0 thr1 thr2 thr3 thr4 thr5 outp outn ib_dac en vdd vss thr_dac
