@@ -479,3 +479,53 @@ Narrow bias copy out of ratio
    A 1:10 copy of 4.8 um fingers ran the stage at 282 uA for 20 uA, a ratio of 14, because
    that width falls in another model bin. The copy is 6 um and 3 um, half a finger of M1 and
    of M2, for a ratio of 8.7 (203 uA for 23.5 uA at tt).
+
+Damping replaced by a ground pin of the stage's own
+   Taking the bonds out of the undamped stage one at a time showed that the ground bond alone
+   set the dip (mu 0.89 at 6.2 GHz with every bond, 1.02 without the ground bond), and that
+   the signal and supply bonds hardly moved it. The stage now has its own ground pin, vss_rf,
+   on a bond of 0.5 nH. M1's source, Cm, the gate bias copy and its decoupling, the cascode
+   diodes and their decoupling, the disable pull-downs and the rf_in pad's shield return on
+   vss_rf. The rf_load pad's shield and the supply decoupling stay on the macro's vss. The
+   gate resistor and both snubbers are gone, so the stage has no damping in the band. mu is
+   1.018 to 1.026 to 20 GHz at the four corners. Its least value lies near 0.8 GHz at tt and
+   ff_hot, where the load resistor sets it, and near 4.2 GHz at the ss corners.
+
+Which ground each pad takes
+   The split works only with the pads as above. At tt and undamped, both pads on vss gave a
+   mu of 0.94, both on vss_rf 0.88, and rf_in's pad on vss with rf_load's on vss_rf 0.86,
+   because a pad on the other port's ground couples the ports through that ground's bond.
+   The bodies of the bias devices must sit on the substrate tie, vss. With them on vss_rf as
+   well, mu at ss_hot fell to 0.75 at 20 GHz (1.017 to 10 GHz), because the junction
+   capacitance of those bodies is then all that couples the two ground bonds. With the layout
+   as modelled and Rg at 1.8 kOhm, mu at ss_hot held 1.013 with 1 nH on vss_rf, 1.020 with
+   1 nH on vss and 1.020 to 10 GHz with 2 nH on vdd.
+
+Match and tank retuned
+   Without the damping, the load coil was tuned for the larger detector pair from 17.5 to
+   15.5 nH (tank peak at 2.41 to 2.45 GHz over the corners). Rg went from about 0.65 to
+   3.2 kOhm so that the L-match transforms 50 ohm to a higher resistance, and Lm went from
+   10.4 to 11.5 nH with Cm and Cb unchanged. A sweep of Rg, Cm and Lm at tt and ff_hot showed
+   the match gain rising by about 1 dB a doubling of Rg with s11 under -13 dB near these
+   values. The stage current stays at 204 uA with the 1:8 copy, so the stage and its copy
+   draw 227 uA at tt and the cascode diodes 3.5 uA more.
+
+   ============================  =======  =======  =======  =======
+   Figure                        tt       ss_cold  ss_hot   ff_hot
+   ============================  =======  =======  =======  =======
+   ``rf_stab.mu_min``            1.023    1.019    1.018    1.026
+   ``rf_stab.mu_min_20ghz``      1.023    1.019    1.018    1.025
+   ``rf_gain.drain_mv`` (mV)     41.4     41.1     44.4     41.3
+   ``s11.s11_db`` (dB)           -17.6    -13.9    -13.9    -18.8
+   ``s11.lna_ua`` (uA)           203.6    175.6    218.1    242.4
+   ============================  =======  =======  =======  =======
+
+Start-up reading set by integration ringing
+   ``startup.enable_us`` at tt read 15.7 us with Cm at 6.5 um and Lm at 12 nH, 69 us with Rg
+   at 1.8 kOhm, Cm at 7.4 um and Lm at 11 nH, and 1.6 to 1.7 us with the values above and with
+   two other sets. The mean of ibias_mon settles within about 1 us in every case. The reading
+   is set by a ripple of 0.5 to 7 % that changes sign at every 20 ns step of the bench, the
+   ringing of trapezoidal integration, and its size follows small changes of the RF network.
+   A series resistance of 0.1 ohm in each bond removed it for two of three sets and not for
+   the third, so the bonds stay lossless here. The row passes with the values chosen, but a
+   change anywhere in the RF network can move it past 10 us again.

@@ -22,7 +22,7 @@ cpad_load rf_load vss 0.15p
 * Board and package around the macro
 * rf_in, rf_load, vdd, vss and vss_rf are the die's pads. coil is the board end of the load
 * coil, kept apart from supply so that a bench can read the coil current.
-.subckt offcore port coil supply ground rf_in rf_load vdd vss vss_rf lm=11n ld=15.5n
+.subckt offcore port coil supply ground rf_in rf_load vdd vss vss_rf lm=11.5n ld=15.5n
 
 * series match coil, Q of 8 at 2.45 GHz
 lm port lm_mid {lm}

@@ -2,10 +2,10 @@
 .subckt rf_fet d g cg vss
 
 * Four wide fingers a device, counted with m, because Magic extracts one device per gate
-* finger and every extracted device costs about 0.6 % of the chain time. The one-finger bias
-* copy in rf_stage must keep the finger width, so it carries a quarter of the stage current.
+* finger and every extracted device costs about 0.6 % of the chain time. The bias copy in
+* rf_stage is half a finger of each device, because narrower fingers fall in another model bin.
 
-* common source, 4 fingers of 12 um for about 3.5 mS at 250 uA
+* common source, 4 fingers of 12 um for about 3 mS at 204 uA
 xm1 s2 g vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=1 m=4 ad=1.98 as=2.85 pd=12.33 ps=18.48
 
 * common-gate cascode, 4 fingers of 6 um, isolation for stability to 10 GHz

@@ -30,8 +30,8 @@ xcm g vss_rf sky130_fd_pr__cap_mim_m3_1 w=7.4 l=7.4
 xb1 mir ib vss_rf vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.86 as=1.86 pd=12.62 ps=12.62
 xb2 ib cg mir vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.93 as=0.93 pd=6.62 ps=6.62
 xcib ib vss_rf sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-* Rg, about 1.8 kOhm, sets the resistance that the L-match transforms up from 50 ohm
-xrg ib g vss sky130_fd_pr__res_high_po w=1.41 l=8
+* Rg, about 3.2 kOhm, sets the resistance that the L-match transforms up from 50 ohm
+xrg ib g vss sky130_fd_pr__res_high_po w=1.41 l=14
 
 * cascode gate, two diodes fed from vdd while enabled
 xpon rc_top en_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
