@@ -526,6 +526,9 @@ Start-up reading set by integration ringing
    two other sets. The mean of ibias_mon settles within about 1 us in every case. The reading
    is set by a ripple of 0.5 to 7 % that changes sign at every 20 ns step of the bench, the
    ringing of trapezoidal integration, and its size follows small changes of the RF network.
-   A series resistance of 0.1 ohm in each bond removed it for two of three sets and not for
-   the third, so the bonds stay lossless here. The row passes with the values chosen, but a
-   change anywhere in the RF network can move it past 10 us again.
+   A series resistance of 0.1 ohm in each bond removed it for two of three sets at tt and not
+   for the third, and moved the failure between corners, so the bonds stay lossless here.
+   With the values chosen the row reads 1.61, 1.97, 11.3 and 70 us at tt, ss_cold, ss_hot and
+   ff_hot, against 15.8, 1.85, 1.65 and 55.8 us before the stage got its own ground, so it
+   still misses at two corners. The ringing is in the integration and not in the circuit, so
+   it must be removed in the bench rather than by tuning the RF network.
