@@ -1,4 +1,4 @@
-Input reflection at the port, whole macro biased
+Input reflection at the port, whole macro biased, behind its package
 .include benches/macro.inc
 
 vdd vdd 0 {vdd}

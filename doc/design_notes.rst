@@ -442,3 +442,93 @@ Tank detuned by the larger pair
    In the model at tt the redrawn detector gives 26.0 mV at d_rf at -40 dBm against 38.8 mV
    before, and the sensitivity at a rate of 1e-3 falls from -44.7 to -41.4 dBm. The same run
    with the load coil at 17.8 nH gave 33.6 mV and -43.6 dBm. The load coil was not changed here.
+
+RF stage behind its package
+---------------------------
+
+Unstable through the ground bond
+   With the package in the off-core model (1 nH on rf_in, rf_load and vdd, 0.5 nH in the
+   ground return, 0.15 pF on each RF pad), the RF stage of the first cut fell to a mu of 0.82
+   at 6.2 GHz at tt and 0.83 at 5.8 GHz at ss_hot. The ground bond alone gave 0.89. The pads,
+   the gate network and the stage all return through the same bond, which couples rf_in to
+   rf_load passively (S12 and S21 both near 0.3 at 5.8 GHz) while both ports are nearly
+   lossless there. A resistor at the cascode gate made it worse, a ground pin of the stage's
+   own (with the pads on either ground) reached only 0.85 to 0.93, and each single damping
+   element moved the dip down towards the band. The stage now has a 200 ohm resistor in series
+   with M1's gate, a 1.2 kOhm and 27 fF snubber from rf_load to vss, a 4.3 kOhm and 61 fF
+   snubber on the gate and a damped 3.5 pF supply capacitor (17 ohm in series) between vdd
+   and vss, which gave mu of 1.020 to 1.027 at the four corners to 20 GHz.
+
+Detector drive lost to the damping
+   The damping that holds mu at 1.02 with the package costs the stage about 3.3 dB in the band
+   (about 2 dB in the rf_load snubber, 0.7 dB in the gate resistor and 0.6 dB in the gate
+   snubber), and the stage current of 204 uA about 1.6 dB more. drain_mv in rf_gain fell from
+   36.4 to 42.3 mV to 20.6 to 22.8 mV over the four corners, and the model at tt read 2.9 mV of
+   ref - det at -40 dBm and a bit error rate of 0.16. This is not fixed yet. A damping network
+   that is lossless in the band is needed, and no on-core element tried here (series and
+   shunt RC at the gate, rf_in and rf_load, a cascode gate resistor, a separate ground pin
+   and a damped supply capacitor) gave mu of 1.02 with less than about 3 dB of in-band loss.
+
+Low-frequency mu set by the load resistor
+   With the stage nearly unilateral at 0.1 GHz, mu there is 1/|S22|, about 1 + 100 ohm over
+   the resistance at rf_load. The three times larger damping resistor of the power trial gave
+   1.010 at ss_hot, so the resistor to vdd is held near 4.1 kOhm (1.36 times the first cut's)
+   to keep mu at 1.02 at the high resistor corner.
+
+Narrow bias copy out of ratio
+   A 1:10 copy of 4.8 um fingers ran the stage at 282 uA for 20 uA, a ratio of 14, because
+   that width falls in another model bin. The copy is 6 um and 3 um, half a finger of M1 and
+   of M2, for a ratio of 8.7 (203 uA for 23.5 uA at tt).
+
+Damping replaced by a ground pin of the stage's own
+   Taking the bonds out of the undamped stage one at a time showed that the ground bond alone
+   set the dip (mu 0.89 at 6.2 GHz with every bond, 1.02 without the ground bond), and that
+   the signal and supply bonds hardly moved it. The stage now has its own ground pin, vss_rf,
+   on a bond of 0.5 nH. M1's source, Cm, the gate bias copy and its decoupling, the cascode
+   diodes and their decoupling, the disable pull-downs and the rf_in pad's shield return on
+   vss_rf. The rf_load pad's shield and the supply decoupling stay on the macro's vss. The
+   gate resistor and both snubbers are gone, so the stage has no damping in the band. mu is
+   1.018 to 1.026 to 20 GHz at the four corners. Its least value lies near 0.8 GHz at tt and
+   ff_hot, where the load resistor sets it, and near 4.2 GHz at the ss corners.
+
+Which ground each pad takes
+   The split works only with the pads as above. At tt and undamped, both pads on vss gave a
+   mu of 0.94, both on vss_rf 0.88, and rf_in's pad on vss with rf_load's on vss_rf 0.86,
+   because a pad on the other port's ground couples the ports through that ground's bond.
+   The bodies of the bias devices must sit on the substrate tie, vss. With them on vss_rf as
+   well, mu at ss_hot fell to 0.75 at 20 GHz (1.017 to 10 GHz), because the junction
+   capacitance of those bodies is then all that couples the two ground bonds. With the layout
+   as modelled and Rg at 1.8 kOhm, mu at ss_hot held 1.013 with 1 nH on vss_rf, 1.020 with
+   1 nH on vss and 1.020 to 10 GHz with 2 nH on vdd.
+
+Match and tank retuned
+   Without the damping, the load coil was tuned for the larger detector pair from 17.5 to
+   15.5 nH (tank peak at 2.41 to 2.45 GHz over the corners). Rg went from about 0.65 to
+   3.2 kOhm so that the L-match transforms 50 ohm to a higher resistance, and Lm went from
+   10.4 to 11.5 nH with Cm and Cb unchanged. A sweep of Rg, Cm and Lm at tt and ff_hot showed
+   the match gain rising by about 1 dB a doubling of Rg with s11 under -13 dB near these
+   values. The stage current stays at 204 uA with the 1:8 copy, so the stage and its copy
+   draw 227 uA at tt and the cascode diodes 3.5 uA more.
+
+   ============================  =======  =======  =======  =======
+   Figure                        tt       ss_cold  ss_hot   ff_hot
+   ============================  =======  =======  =======  =======
+   ``rf_stab.mu_min``            1.023    1.019    1.018    1.026
+   ``rf_stab.mu_min_20ghz``      1.023    1.019    1.018    1.025
+   ``rf_gain.drain_mv`` (mV)     41.4     41.1     44.4     41.3
+   ``s11.s11_db`` (dB)           -17.6    -13.9    -13.9    -18.8
+   ``s11.lna_ua`` (uA)           203.6    175.6    218.1    242.4
+   ============================  =======  =======  =======  =======
+
+Start-up reading set by integration ringing
+   ``startup.enable_us`` at tt read 15.7 us with Cm at 6.5 um and Lm at 12 nH, 69 us with Rg
+   at 1.8 kOhm, Cm at 7.4 um and Lm at 11 nH, and 1.6 to 1.7 us with the values above and with
+   two other sets. The mean of ibias_mon settles within about 1 us in every case. The reading
+   is set by a ripple of 0.5 to 7 % that changes sign at every 20 ns step of the bench, the
+   ringing of trapezoidal integration, and its size follows small changes of the RF network.
+   A series resistance of 0.1 ohm in each bond removed it for two of three sets at tt and not
+   for the third, and moved the failure between corners, so the bonds stay lossless here.
+   With the values chosen the row reads 1.61, 1.97, 11.3 and 70 us at tt, ss_cold, ss_hot and
+   ff_hot, against 15.8, 1.85, 1.65 and 55.8 us before the stage got its own ground, so it
+   still misses at two corners. The ringing is in the integration and not in the circuit, so
+   it must be removed in the bench rather than by tuning the RF network.
