@@ -23,6 +23,9 @@ set detector_fingers = ( @m.xdut.xdet.xpair.x0.msky130_fd_pr__nfet_01v8_lvt[delv
 save i(vmon) i(vsup) v(dout) v(vdd) v(en) v(xdut.xcmp.release)
 
 * reference settling, seen at ibias_mon in test mode
+* Gear integration, because trapezoidal steps of 20 ns ring on the package's bond and supply
+* decoupling, and that ripple of up to 7 % on i(vmon) alternates sign at every step.
+option method=gear
 alter @vtest[dc] = 1.8
 tran 20n 170u 0 20n
 let supply = vecmax(v(vdd))
