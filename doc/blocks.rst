@@ -1,29 +1,57 @@
 Blocks
 ======
 
-Each block is one SPICE subcircuit in ``spice/``. The leaf cells are listed in
+Each block is one file in ``spice/`` whose main subcircuit carries the file's name.
+``bias_gen.spice`` also holds the subcircuits of its trim resistors and core, and
+``offcore.spice`` the package that ``offcore`` places. The leaf cells are listed in
 ``signoff/jorwen.toml``. The parents (``rf_stage``, ``detector``, ``bb_amp`` and
-the top ``jorwen``) are included by the benches and never include a leaf file.
-Every block takes ``vdd`` and ``vss`` as its last two pins.
+the top ``jorwen``) are included by the benches and never include a leaf file. The pin
+order of every cell is given below.
 
 Bias currents
 -------------
 
 The bias generator delivers every block's current on its own pin. A current
 marked "sourced" flows out of ``bias_gen`` into the block, and a current marked
-"sunk" flows out of the block into ``bias_gen``. The values are for the trimmed
-10.0 µA reference at 27 °C.
+"sunk" flows out of the block into ``bias_gen``. The values are those of ``bias_dc``
+at tt with the 10.0 µA reference at bias code 10, each pin held at its nominal level.
 
-======== ========= ======= =========================================
-Pin      Direction Current Consumer
-======== ========= ======= =========================================
-ib_rf    sourced   59.4 µA rf_stage, gate-bias copy of one M1 finger
-ib_det   sourced   0.2 µA  detector, gate-bias diode of MD and MR
-ib_cm    sourced   1 µA    detector, v_cm generator
-ib_bb    sunk      10 µA   bb_amp, tail mirror of the input pair
-ib_dac   sunk      1 µA    thr_dac, unit current mirror
-ib_cmp   sunk      5 µA    comparator, tail and output bias
-======== ========= ======= =========================================
+======== ========= ======== ================================================
+Pin      Direction Current  Consumer
+======== ========= ======== ================================================
+ib_rf    sourced   23.5 µA  rf_stage, gate-bias copy of half an M1 finger
+ib_det   sourced   0.60 µA  detector, gate-bias diode of MD and MR
+ib_cm    sourced   1.0 µA   detector, v_cm generator
+ib_bb    sunk      10.1 µA  bb_amp, tail mirror of the input pair
+ib_dac   sunk      1.05 µA  thr_dac, unit current mirror
+ib_cmp   sourced   1.0 µA   comparator, nfet diode of its tail and hysteresis sink
+======== ========= ======== ================================================
+
+Supply current
+--------------
+
+``make block-currents`` reads each block's supply current from a 0 V source in its own
+vdd line, with the macro enabled and idle at its nominal codes, and writes
+`block_currents.rst <block_currents.rst>`_. A current sourced by the bias generator is
+counted with the block that it feeds, and the RF stage's drain current through the
+off-core load coil with the RF stage. The budgets are those of the plan at 1.8 V, typical.
+
+=============================================== ========= ========= ==========
+Block                                           tt (µA)   ff_hot    Budget (µA)
+=============================================== ========= ========= ==========
+RF stage, with its bias copy and cascode diodes 232.0     280.2     230
+Detector gate bias and v_cm                     1.6       2.1       5
+Baseband amplifier                              29.7      39.2      40
+Threshold DAC                                   2.2       3.0       10
+Comparator and output                           5.9       7.9       15
+Bias core, start-up and mirror overhead         14.2      18.7      25
+Whole macro, receiving                          285.7     351.1     330
+=============================================== ========= ========= ==========
+
+At 1.8 V the macro idles at 514 µW at tt, and at 1.9 V at ff_hot at 667 µW, against the
+plan's 594 and 750 µW. The RF stage is 2 µA over its block budget, 1.5 µA of it the DC
+current of the load resistor. The stage is kept at 204 µA because the drawn pair's
+transconductance has about 1 % to spare at ff_hot at that current.
 
 Pins
 ----
@@ -32,7 +60,7 @@ Pins
 Cell         Pins, in order
 ============ ==================================================================
 rf_fet       d g cg vss
-rf_stage     rf_in rf_load ib en vdd vss
+rf_stage     rf_in rf_load ib en vdd vss vss_rf
 det_pair     d_rf d_ref det ref gate vss
 detector     rf_load det ref ib_det ib_cm en test_en vdd vss
 bb_pair      inp inn outp outn tail well
@@ -41,10 +69,17 @@ thr_dac      thr0 thr1 thr2 thr3 thr4 thr5 outp outn ib en vdd vss
 comparator   inp inn dout ib en ready vdd vss
 bias_gen     bias0 bias1 bias2 bias3 ibias_mon ready ib_rf ib_det ib_cm ib_bb
              ib_dac ib_cmp en test_en vdd vss
-offcore      port rf_in rf_load vdd vss
-jorwen       vdd vss rf_in rf_load en test_en test_p test_n thr0 thr1 thr2 thr3
-             thr4 thr5 bias0 bias1 bias2 bias3 ibias_mon dout
+package      rf_in_pin rf_load_pin supply ground rf_in rf_load vdd vss vss_rf
+offcore      port coil supply ground rf_in rf_load vdd vss vss_rf
+jorwen       vdd vss vss_rf rf_in rf_load en test_en test_p test_n thr0 thr1 thr2
+             thr3 thr4 thr5 bias0 bias1 bias2 bias3 ibias_mon dout
 ============ ==================================================================
+
+The RF stage returns its signal current on ``vss_rf``, a ground pin and bond of its own.
+M1's source, the shunt match capacitor, the gate-bias copy, the cascode gate's diodes and
+decoupling, and the shield of the rf_in pad sit on it. The bodies of every device, the
+rf_load pad's shield and the stage's supply decoupling sit on ``vss``. On one shared ground
+bond of 0.5 nH the stage's stability factor fell to 0.82 at 6 GHz.
 
 Drawn cells
 -----------
@@ -54,14 +89,16 @@ follow the drawn fingers exactly. Every drawn finger is one device in the extrac
 netlist and costs about 0.6 % of the chain's simulation time, so each cell has as few
 fingers as its matching allows.
 
-========== ================================================ ===================
-Cell       Fingers                                          Matching
-========== ================================================ ===================
-rf_fet     M1 4 x 12/0.15 um, M2 4 x 6/0.15 um              none needed
-det_pair   MD and MR 2 x 4/1 um each, one dummy at each end D R R D, mirrored
-bb_pair    4 x 240/0.5 um a side, one dummy at each row end ABBA over BAAB,
-                                                            n-tap guard ring
-========== ================================================ ===================
+========== ================================================== ===================
+Cell       Fingers                                            Matching
+========== ================================================== ===================
+rf_fet     M1 4 x 12/0.15 um, M2 4 x 6/0.15 um                none needed
+det_pair   MD and MR 2 x 7.2/1.8 um each, one dummy at each   D R R D, mirrored
+           end
+bb_pair    2 rows of 8 x 144/0.5 um, 8 a side, one dummy at   ABBAABBA over
+           each row end                                       BAABBAAB, n-tap
+                                                              guard ring
+========== ================================================== ===================
 
 Signal levels
 -------------

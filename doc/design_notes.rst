@@ -532,3 +532,44 @@ Start-up reading set by integration ringing
    ff_hot, against 15.8, 1.85, 1.65 and 55.8 us before the stage got its own ground, so it
    still misses at two corners. The ringing is in the integration and not in the circuit, so
    it must be removed in the bench rather than by tuning the RF network.
+   The start-up bench now integrates with Gear steps, and the row reads 1.55, 1.86, 1.51 and
+   1.29 us at tt, ss_cold, ss_hot and ff_hot (``signoff sim`` on commit e4d8ed5). With the
+   start-up fault applied, the same bench still reads 30 us at tt and fails its row.
+
+The macro with its new blocks
+-----------------------------
+
+Detector gate bias set by width
+   The detector's gate-bias output was raised from 0.2 to 0.3 uA by widening its pfet from 2
+   to 3 um, but ``bias_dc`` read 0.247 uA, because a pfet of another width falls in another
+   model bin. A 4 um device gave 0.286 uA and three 2/8 um units 0.280 uA, while two and three
+   copies of the 2/4 um unit give 0.400 and 0.600 uA. The output is now made of whole units.
+
+Decay read on a stand-in load
+   ``det_cw`` first loaded the detector with 3.5 pF in place of the baseband pair and read the
+   fitted tail as 0.27 us at tt, while the model, which loads it with the whole amplifier,
+   read 0.40 us. The input pair's gate capacitance and the feedback through it to the loaded
+   outputs slow the tail by about 1.4 times. ``det_cw`` now loads the detector with bb_amp on
+   bench currents. At 0.4 uA of gate bias the tail was 0.32 us at tt and 0.34 us at ss_cold,
+   and halving Rd gave 0.29 and 0.31 us at a cost in the tank's loading. At 0.6 uA it is 0.25
+   to 0.29 us over the corners, with about 0.7 dB less detected level than at 0.4 uA.
+
+DAC range after the baseband pair grew
+   The larger baseband pair has more g_m per unit current, which lowered the DAC step by about
+   1 %. ``make crossings`` then gave a range of -5.94 to +5.95 mV at ff, 1.9 V and 0 C and
+   -6.00 to +5.98 mV at ss, 1.9 V and 0 C. The DAC's sink went from 2.04 to 2.065 um, and
+   ``cmp_dc`` gives -6.02 to +6.03 and -6.09 to +6.06 mV there, with the step at ss_hot at
+   0.2016 mV.
+
+Sourced comparator bias on the bias bench
+   After the comparator's bias became a sourced 1 uA, ``bias_dc`` still held its pin at
+   vdd - 0.7 V as a sunk output and read -1.0 uA. The bench now holds the pin near the
+   comparator's diode at 0.6 V, checks its compliance from 0.45 to 0.75 V and counts it with
+   the sourced outputs.
+
+RF stage current over its block budget
+   With the 1:8 bias copy the RF stage, its copy and its cascode diodes draw 232 uA at tt in
+   ``make block-currents``, of which 1.5 uA is the DC current of the load resistor, against a
+   block budget of 230 uA. The stage is kept at 204 uA, because the drawn pair's
+   transconductance row has about 1 % to spare at ff_hot at that current, and the macro as a
+   whole stays well within its own budget.
