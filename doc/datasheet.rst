@@ -14,6 +14,7 @@ Design and normal operation
 ::
 
     port ─ Lm ─ rf_in ─ Cb ─ M1/M2 cascode ─ rf_load ─ Ld ─ vdd        (Lm, Ld off-core, Q 8)
+                              (own ground pin vss_rf)
                                                │ Cc
                                      v_cm ─ Rd ─ MD ─ det ─┐
                                      v_cm ─ Rd ─ MR ─ ref ─┤  test_p, test_n (test mode)
@@ -48,6 +49,9 @@ Pins
    * - vdd, vss
      - supply
      - 1.7 to 1.9 V and ground
+   * - vss_rf
+     - supply
+     - ground of the RF stage, on a bond of its own, joined to vss on the board
    * - rf_in
      - analog input
      - RF input from the off-core series coil Lm, DC-blocked on the core by Cb
@@ -587,12 +591,14 @@ drawn cells extracted, no mismatch) wrote this table.
 
 The trim of one simulated die is run with ``python3 -m jorwen.trim --corner tt --out build/trim``.
 
-Off-core network
-----------------
+Off-core network and package
+----------------------------
 
 Two coils are placed off the core, on the board or in the package. Each is modelled with a
-series resistance that gives a Q of 8 at 2.45 GHz, and each RF pin carries an estimated pad
-capacitance (``spice/offcore.spice``).
+series resistance that gives a Q of 8 at 2.45 GHz. The package is modelled with lossless bond
+wires, 1 nH on rf_in, rf_load and vdd and 0.5 nH on each of vss and vss_rf, and each RF pad
+carries an estimated 0.15 pF (``spice/offcore.spice``). Every bench of the whole macro places
+it behind this package.
 
 .. list-table::
    :header-rows: 1
@@ -602,15 +608,23 @@ capacitance (``spice/offcore.spice``).
      - Value
      - Series resistance for Q 8
    * - Lm, match coil
-     - antenna port and rf_in
-     - 10 nH
-     - 19.2 ohm
+     - antenna port and the rf_in bond
+     - 11.5 nH
+     - 22.1 ohm
    * - Ld, load coil
-     - vdd and rf_load
-     - 21.3 nH
-     - 41.0 ohm
+     - vdd and the rf_load bond
+     - 15.5 nH
+     - 29.8 ohm
+   * - bond of rf_in, rf_load and vdd
+     - board and pad
+     - 1 nH each
+     -
+   * - bond of vss and of vss_rf
+     - pad and board ground
+     - 0.5 nH each
+     -
    * - pad of rf_in
-     - rf_in and vss
+     - rf_in and vss_rf
      - 0.15 pF (estimate)
      -
    * - pad of rf_load
@@ -620,15 +634,14 @@ capacitance (``spice/offcore.spice``).
 
 Lm forms an L-match with the on-core shunt capacitor and gate network. Cb on the core blocks DC
 at rf_in, so the antenna side may sit at ground for DC, as the 50 ohm port does in every bench.
-Ld tunes the load of the RF stage and carries its DC current (220 to 301 uA trimmed, CI 740afd5,
-``chain``). Its far end goes to vdd. The benches return Ld to the same ideal supply as the macro, so the impedance of
-a real supply at that end has not been simulated.
+Ld tunes the load of the RF stage and carries its DC current. Its far end goes to the board's
+vdd. The RF stage returns its signal current on vss_rf, which must have a bond of its own. On
+one shared ground bond of 0.5 nH the stage's least stability factor fell to 0.82 at 6 GHz. The
+rf_in pad must be shielded to vss_rf and the rf_load pad to vss, because a pad on the other
+port's ground couples the ports through that ground's bond.
 
-With both coils at their nominal values, S11 at 2.45 GHz is -20.0 to -15.4 dB over the four
-corners (CI 740afd5, ``s11``) and -20.8 to -15.1 dB at the crossings (``doc/crossings.rst``),
-against the specification's -7 dB. The tuned load peaks at 2.38 to 2.42 GHz at the crossings
-(``rf_gain``). Ld sets that peak and Lm sets the match. No run has varied either coil, so the
-tolerance and the least Q that keep S11 and the gain in their rows are not known.
+No run has varied either coil or the bonds over their tolerances, so the tolerance and the least
+Q that keep S11 and the gain in their rows are not known.
 
 A switched-oscillator OOK transmitter is planned to share the antenna port later. rf_in must then
 sit behind a switch, whose resistance and capacitance become part of the match. No switch is in
@@ -657,7 +670,8 @@ arrives before the release is not passed to dout. After the release, with no RF,
 with every pin low (CI 740afd5, ``startup``). During the ramp itself the logic has no defined
 levels, and dout reached 0.291 V at ff_hot while vdd was near 0.53 V.
 
-The supply current with en low has not been simulated for the whole macro.
+With en low the macro draws at most 1 uA from vdd at every corner, read from the ``startup``
+transient over the 5 us before en rises again (row ``standby_current``, see the table).
 
 test_en high turns the detectors off, connects test_p and test_n to the baseband inputs and
 turns on the ibias_mon copy. The benches start each run in normal mode from its own operating
@@ -676,7 +690,7 @@ Layout
 The three core cells are drawn by the Magic scripts in ``layout/`` from the kit's device
 generators, and ``make layout`` writes them to ``build/layout/``. Every cell is DRC clean in the
 kit's KLayout deck and in Magic's full rules, and matches its schematic in LVS (Magic and netgen)
-in its own configuration ``signoff/CELL.toml``. The figures below come from CI 740afd5.
+in its own configuration ``signoff/CELL.toml``. The figures below come from CI e4d8ed5.
 
 .. list-table::
    :header-rows: 1
@@ -692,22 +706,22 @@ in its own configuration ``signoff/CELL.toml``. The figures below come from CI 7
      - 22.6
      - ``doc/layout_rf_fet.png``
    * - det_pair
-     - 13.42 x 6.42
+     - 18.22 x 9.62
      - 6
-     - 11.8
+     - 17.9
      - ``doc/layout_det_pair.png``
    * - bb_pair
-     - 11.53 x 487.93
-     - 12
-     - 1231.6
+     - 17.93 x 299.73
+     - 20
+     - 1312.4
      - ``doc/layout_bb_pair.png`` (centre of the array)
 
 rf_fet holds M1 as 4 fingers of 12/0.15 um and M2 as 4 fingers of 6/0.15 um, each device in its
 own substrate ring, with the gates contacted at both ends. det_pair interdigitates MD and MR
-(2 fingers of 4/1 um each) as D R R D about one centroid, with a grounded dummy at each end.
-bb_pair is a two-dimensional common-centroid array, ABBA over BAAB, of 240/0.5 um fingers with a
-dummy at each row end and an n-tap guard ring on the pair's well. Of its wiring capacitance,
-716 fF is the n-well to the substrate.
+(2 fingers of 7.2/1.8 um each) as D R R D about one centroid, with a grounded dummy at each end.
+bb_pair is a two-dimensional common-centroid array, ABBAABBA over BAABBAAB, of 144/0.5 um fingers
+with their gates strapped at both ends, a dummy at each row end and an n-tap guard ring on the
+pair's well.
 
 .. image:: layout_rf_fet.png
    :alt: rf_fet layout

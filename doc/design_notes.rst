@@ -573,3 +573,12 @@ RF stage current over its block budget
    block budget of 230 uA. The stage is kept at 204 uA, because the drawn pair's
    transconductance row has about 1 % to spare at ff_hot at that current, and the macro as a
    whole stays well within its own budget.
+
+Planted model fault no longer caught
+   The planted fault that draws the detector's gate-bias diode ten times too wide failed
+   ``ber`` at every corner when the gate bias was 0.2 uA. At 0.6 uA, with the RF stage on
+   its own ground, the patched copy decays in 1.12 us instead of 0.28 us, and ``ber`` still
+   reads 6.7e-40 at tt, so the fault is kept as a listed miss. A second planted fault draws
+   the coupling capacitor Cc 14 by 1.4 um for 14 by 14 um. The RF gain to the detector's
+   drain then falls from 16.1 to 7.2 dB at tt, the CW level from about 10 to 1.6 mV, and
+   ``ber`` reads 0.47 at tt and at ss_cold (``signoff sim`` on the patched copy).

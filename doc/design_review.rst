@@ -3,11 +3,13 @@ Design review
 
 The plan was reviewed before design work by reading and hand calculation, and a
 second reading of the plan added three cases (S1 to S3). The first cut of the whole chain
-was reviewed again by reading its netlists, benches and trim, which added C1 to C5. Each
+was reviewed again by reading its netlists, benches and trim, which added C1 to C5, and the
+landed design with its drawn core was reviewed once more, which added D1 to D6. Each
 row gives the failing case, its severity, the fix built into the design and what covers
 it. "Pending" means the covering test does not exist yet or has not been run, and the
-reason is given. Figures of R and S rows come from the schematic, and figures of C rows
-name their netlist, in the bench or record that the row names.
+reason is given. Figures of R and S rows come from the schematic, and figures of C and D
+rows name their netlist, in the bench or record that the row names. D4 (the threshold
+target) is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -181,3 +183,60 @@ name their netlist, in the bench or record that the row names.
        with a CW transient of the whole macro at a fixed step of 1/24 cycle, and its detector
        bench runs at the same step (``agreement_db`` 0.007 to 0.08 dB at the four corners in
        ``signoff sim``, drawn cells extracted).
+   * - D1
+     - The comparator's steering switches swing rail to rail onto its inputs, and each dout
+       edge kicks the input by 0.1 to 0.4 mV against the decision, so dout chatters at the
+       trips (5 edges in 82 ns at tt, code 19) and code 63 has no hysteresis at ff, 1.9 V,
+       0 C.
+     - High
+     - 0.84/0.15 um steering switches, each with a half-size dummy driven in antiphase, and a
+       hysteresis sink of 1/210 of the tail, so the hysteresis stays under 0.35 mV when hot.
+     - ``cmp_dc`` counts dout edges at each crossing of both trips at a 10 ns step at codes 0,
+       12, 13, 21, 23, 28, 31 and 63, held by the rows ``cmp_edges_max`` and ``cmp_edges_min``
+       at every corner and at ff, 1.9 V and 0 C: exactly one edge everywhere, and at the five
+       crossings (``doc/crossings.rst``). Hysteresis 0.25 to 0.29 mV at every code (rows
+       ``cmp_hyst_min`` and ``cmp_hyst_max``). The old comparator on the same bench gave 11
+       edges at code 19 and missed the trip at code 63 at tt.
+   * - D2
+     - The RF stage is stable only on an ideal ground. With the package's 0.5 nH ground bond
+       its least mu falls to 0.82 to 0.89 at 5 to 6 GHz, and damping it on the shared ground
+       cost about 3.3 dB of gain in the band.
+     - High
+     - The off-core model holds the package (1 nH bonds on rf_in, rf_load and vdd, 0.5 nH on
+       each ground), and every bench of the macro sits behind it. The RF stage returns its
+       signal current on a ground pin and bond of its own, vss_rf, with the rf_in pad shielded
+       to it. No damping is in the band. Ld, Lm and Rg are retuned for the package and the
+       larger detector pair.
+     - ``rf_stab`` with the stage behind its package at every corner: ``mu_min`` 1.018 to
+       1.026 from 0.1 to 10 GHz and ``mu_min_20ghz`` the same to 20 GHz. ``s11`` -13.9 to
+       -18.8 dB. ``rf_gain`` 41 to 44 mV at the detector's drain (``signoff sim``).
+   * - D3
+     - The RF stage takes 84 % of the supply (378.6 uA at tt), with a 1:4 bias copy of
+       59.6 uA and a comparator that spends 15 uA to make a 5 uA tail.
+     - Medium
+     - A 1:8 bias copy (23.5 uA), a 4.1 kOhm load resistor, a stage of 204 uA, and a
+       comparator tail fed from a sourced 1 uA, so the comparator draws 5.9 uA.
+     - ``chain.supply_uw`` at tt within 594 uW and at ff_hot within 750 uW, and
+       ``make block-currents`` (``doc/block_currents.rst``): 285.7 uA at tt. The RF stage
+       with its copy and cascode diodes is 232 uA at tt, 2 uA over its block budget.
+   * - D5
+     - The detector pair's offset sigma (2.71 mV) misses its 1.67 mV row, and its decay's
+       tail (0.41 to 0.44 us) is over budget.
+     - Medium
+     - MD, MR and the gate-bias diode as 2 x 7.2/1.8 um a side (3.2 times the gate area),
+       D R R D between dummies. The gate bias is 0.6 uA, three whole mirror units, and Cc is
+       390 fF. ``det_cw`` loads the detector with the baseband amplifier and fits the decay's
+       tail from 60 % to 10 % of the level, with MD shifted by 3 sigma either way.
+     - ``det_offset`` 1.58 mV on the extracted pair (``signoff run signoff/det_pair.toml``).
+       Row ``det_decay`` on ``det_cw`` at every corner: at most 0.3 us. The model's own
+       two-window decay on the whole chain's bias is 0.25 to 0.30 us.
+   * - D6
+     - The baseband pair is an 11.5 x 488 um column with about 1.9 kOhm of gate poly fed from
+       one end, and ``bb_offset_20`` misses (0.511 mV).
+     - Medium
+     - Two rows of eight 144/0.5 um fingers, ABBAABBA over BAABBAAB, gates strapped at both
+       ends, 20 % more gate area, and a 0.8 pF pole capacitor. The cell is 17.9 x 299.7 um;
+       a 4 to 1 outline at this area would need about 19 fingers a side, which the chain's
+       MOSFET-point budget does not allow.
+     - ``bb_offset`` 0.327 mV and ``bb_offset_20`` 0.238 mV (``signoff run
+       signoff/bb_pair.toml``). The model's baseband pole is 648 kHz or more at every corner.

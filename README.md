@@ -9,6 +9,7 @@ procedure in Python trims the comparator threshold and the bias current through 
 
 ```
  port ─ Lm ─ rf_in ─ Cb ─ M1/M2 cascode ─ rf_load ─ Ld ─ vdd          (Lm, Ld off-core, Q 8)
+                           (own ground pin vss_rf)
                                             │ Cc
                                   v_cm ─ Rd ─ MD ─ det ─┐
                                   v_cm ─ Rd ─ MR ─ ref ─┤  test_p, test_n (test mode)
@@ -19,8 +20,11 @@ procedure in Python trims the comparator threshold and the bias current through 
             bias_gen (beta multiplier, start-up, bias0..bias3, ready) feeds every block
 ```
 
-The blocks, their pins and bias currents are described in [doc/blocks.rst](doc/blocks.rst).
-Every block is one SPICE subcircuit in `spice/`, on the kit's devices only.
+The blocks, their pins, bias currents and supply currents are described in
+[doc/blocks.rst](doc/blocks.rst). Every block is one file in `spice/`, on the kit's devices
+only. The benches place the macro behind a package model (1 nH bonds on rf_in, rf_load and
+vdd, 0.5 nH on each of the two ground pins) with the off-core coils Lm (11.5 nH) and Ld
+(15.5 nH), all in `spice/offcore.spice`.
 
 ## Results
 
@@ -130,23 +134,26 @@ configuration `signoff/CELL.toml`. The figures come from the same clean-clone ru
 | Cell | Size (µm) | Extracted devices | Wiring capacitance (fF) | Picture |
 |---|---|---|---|---|
 | rf_fet | 6.54 × 13.99 | 8 | 22.6 | [doc/layout_rf_fet.png](doc/layout_rf_fet.png) |
-| det_pair | 13.42 × 6.42 | 6 | 11.8 | [doc/layout_det_pair.png](doc/layout_det_pair.png) |
-| bb_pair | 11.53 × 487.93 | 12 | 1231.6 | [doc/layout_bb_pair.png](doc/layout_bb_pair.png) (centre of the array) |
+| det_pair | 18.22 × 9.62 | 6 | 17.9 | [doc/layout_det_pair.png](doc/layout_det_pair.png) |
+| bb_pair | 17.93 × 299.73 | 20 | 1312.4 | [doc/layout_bb_pair.png](doc/layout_bb_pair.png) (centre of the array) |
 
 ![rf_fet](doc/layout_rf_fet.png) ![det_pair](doc/layout_det_pair.png) ![bb_pair, centre of the array](doc/layout_bb_pair.png)
 
 rf_fet holds M1 as 4 fingers of 12/0.15 µm and M2 as 4 fingers of 6/0.15 µm, each device in
 its own substrate ring, with the gates contacted at both ends. det_pair interdigitates MD and MR
-(2 fingers of 4/1 µm each) as D R R D about one centroid, with a grounded dummy at each end.
-bb_pair is a two-dimensional common-centroid array, ABBA over BAAB, of 240/0.5 µm fingers with
-a dummy at each row end and an n-tap guard ring on the pair's well. Of its wiring
-capacitance, 716 fF is the n-well to the substrate.
+(2 fingers of 7.2/1.8 µm each) as D R R D about one centroid, with a grounded dummy at each end.
+bb_pair is a two-dimensional common-centroid array, ABBAABBA over BAABBAAB, of 144/0.5 µm
+fingers with their gates strapped at both ends, a dummy at each row end and an n-tap guard ring
+on the pair's well. Its outline is 16.7 to 1. A 4 to 1 outline of the same gate area would need
+about 19 fingers a side, 22 more devices in the extracted chain, which the chain's budget of
+2.2e8 MOSFET-points does not allow.
 
 ## Pins
 
 | Pin | Direction | Description |
 |---|---|---|
 | vdd, vss | supply | 1.7 to 1.9 V and ground |
+| vss_rf | supply | ground of the RF stage, on a bond of its own; tie it to vss on the board, not on the die |
 | rf_in | analog input | RF input from the off-core L-match, DC-blocked on the core |
 | rf_load | analog | cascode drain of the RF stage, to the off-core load coil |
 | en | digital input | 1 turns the receiver on; 0 turns every block off and holds dout low |
@@ -204,11 +211,12 @@ failed is on the pending list.
 | `make chain-mismatch` | runs the chain on three fixed mismatch seeds at tt and at ss_cold and writes [doc/chain_mismatch.rst](doc/chain_mismatch.rst) (about 30 minutes on 8 cores) |
 | `make bias-shift` | records the trip before and after the bias trim on the 20 samples at ss_cold and ff_hot in [doc/bias_shift.rst](doc/bias_shift.rst) |
 | `make overload` | runs the chain at -30, -20 and -10 dBm at tt, ss_cold and ff_hot, and at -40 dBm at tt, and writes [doc/overload.rst](doc/overload.rst) (about 100 minutes on 4 cores) |
+| `make block-currents` | reads every block's supply current at tt and ff_hot and writes [doc/block_currents.rst](doc/block_currents.rst) |
 | `make nqs-check` | records `det_cw` with and without the transient non-quasi-static mode on the detector pair in [doc/nqs_check.rst](doc/nqs_check.rst) |
 | `make plots` | draws the datasheet's curves `doc/plot_*.png` from the runs under `build/` (installs matplotlib) |
 
-The records made by `make step-check`, `crossings`, `chain-mismatch`, `bias-shift`, `overload`
-and `nqs-check` are generated, committed, and never run in CI.
+The records made by `make step-check`, `crossings`, `chain-mismatch`, `bias-shift`, `overload`,
+`nqs-check` and `block-currents` are generated, committed, and never run in CI.
 
 The benches are in `benches/`. The plain decks `s11`, `rf_gain` and `startup` instantiate the
 macro from `benches/macro.inc`. The others (`rf_stab`, `bias_loop`, `bias_dc`, `bb_ac`, `cmp_dc`
