@@ -22,9 +22,9 @@ vmon ibias_mon 0 0.9
 vrf ib_rf 0 0.65
 vdet ib_det 0 1.0
 vcm ib_cm 0 0.55
+vcmp ib_cmp 0 0.6
 vbb ib_bb 0 {vdd-0.7}
 vdac ib_dac 0 {vdd-0.7}
-vcmp ib_cmp 0 {vdd-0.7}
 
 * Ready into a logic input
 cready ready 0 5f
@@ -149,7 +149,7 @@ let i_det = i(vdet)
 let i_cm = i(vcm)
 let i_bb = -i(vbb)
 let i_dac = -i(vdac)
-let i_cmp = -i(vcmp)
+let i_cmp = i(vcmp)
 let ib_rf_ua = i_rf * 1e6
 let ib_det_ua = i_det * 1e6
 let ib_cm_ua = i_cm * 1e6
@@ -157,7 +157,7 @@ let ib_bb_ua = i_bb * 1e6
 let ib_dac_ua = i_dac * 1e6
 let ib_cmp_ua = i_cmp * 1e6
 print ib_rf_ua ib_det_ua ib_cm_ua ib_bb_ua ib_dac_ua ib_cmp_ua
-let overhead_ua = (-i(vsup) - i_mon - i_rf - i_det - i_cm) * 1e6
+let overhead_ua = (-i(vsup) - i_mon - i_rf - i_det - i_cm - i_cmp) * 1e6
 print overhead_ua
 
 * Check each output at the ends of its compliance range
@@ -190,21 +190,21 @@ let vhi = vnom - 0.5
 let vmid = vnom - 0.7
 alter vbb dc = $&vlo
 alter vdac dc = $&vlo
-alter vcmp dc = $&vlo
+alter vcmp dc = 0.45
 op
 let lo_bb = i(vbb)
 let lo_dac = i(vdac)
 let lo_cmp = i(vcmp)
 alter vbb dc = $&vhi
 alter vdac dc = $&vhi
-alter vcmp dc = $&vhi
+alter vcmp dc = 0.75
 op
 let comply_bb_pct = abs(i(vbb) - lo_bb) / i_bb * 100
 let comply_dac_pct = abs(i(vdac) - lo_dac) / i_dac * 100
 let comply_cmp_pct = abs(i(vcmp) - lo_cmp) / i_cmp * 100
 alter vbb dc = $&vmid
 alter vdac dc = $&vmid
-alter vcmp dc = $&vmid
+alter vcmp dc = 0.6
 print comply_rf_pct comply_det_pct comply_cm_pct comply_bb_pct comply_dac_pct comply_cmp_pct
 
 * Move the supply with the code held
@@ -219,7 +219,6 @@ foreach vs 1.7 1.8 1.9
   alter vb3 dc = $vs
   alter vbb dc = $&vload
   alter vdac dc = $&vload
-  alter vcmp dc = $&vload
   op
   if vs_now < 1.75
     let mon_a = i(vmon)
@@ -255,7 +254,6 @@ alter vb1 dc = $&vnom
 alter vb3 dc = $&vnom
 alter vbb dc = $&vmid
 alter vdac dc = $&vmid
-alter vcmp dc = $&vmid
 
 * Leave test mode
 alter vtest dc = 0

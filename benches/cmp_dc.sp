@@ -20,7 +20,7 @@ isf 0 ngs dc 2u
 xmsn ngs ngs 0 0 sky130_fd_pr__nfet_01v8 w=2 l=8 m=2 ad=0.58 as=0.58 pd=4.6 ps=4.6
 xmbb ibb ngs 0 0 sky130_fd_pr__nfet_01v8 w=2 l=8 m=10 ad=0.58 as=0.58 pd=4.6 ps=4.6
 xmdac idac ngs 0 0 sky130_fd_pr__nfet_01v8 w=2.065 l=8 ad=0.6 as=0.6 pd=4.73 ps=4.73
-iicmp icmp 0 dc 5u
+iicmp 0 icmp dc 1u
 
 * logic through 1 kOhm with 1 ns edges, ready rises 1 us after the start
 ven en_src 0 {vdd}

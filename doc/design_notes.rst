@@ -582,3 +582,19 @@ Planted model fault no longer caught
    the coupling capacitor Cc 14 by 1.4 um for 14 by 14 um. The RF gain to the detector's
    drain then falls from 16.1 to 7.2 dB at tt, the CW level from about 10 to 1.6 mV, and
    ``ber`` reads 0.47 at tt and at ss_cold (``signoff sim`` on the patched copy).
+
+Dummies of the hysteresis steer
+   The half-size dummies that took back the steering switches' charge were nfets with drain
+   and source on one comparator input and their gates on dout. In the clean-clone CI of commit
+   6b264ca one mismatch sample at ss_cold (sample 13) tripped at 4.10 mV at 70 C against
+   2.37 mV at 27 C, 1.60 mV off target against the specification's 1.0 mV, with its
+   hysteresis still 0.24 mV. The same die with the old comparator, or with the new one
+   without its dummies, moved by less than 0.1 mV. The dummies are gone, and the steering
+   switches are 0.42/0.15 um, which removed the chatter on their own: ``cmp_dc`` gives one
+   dout edge at every crossing at the four corners and at 1.9 V and 0 C, with a hysteresis of
+   0.25 to 0.29 mV.
+
+Chain time points with the package
+   The package's bond wires raised the chain's accepted time points from 0.93e6 to 0.97e6 to
+   1.06e6 to 1.15e6 a corner, so the chain costs 2.17e8 to 2.37e8 MOSFET-points against its
+   2.2e8 row at three corners, and that row is listed as not met.

@@ -114,12 +114,15 @@ xmdet ib_det pg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=3 ad=0.58 as=0.58 pd=4
 xmsf ngs pg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=10 ad=0.58 as=0.58 pd=4.6 ps=4.6
 xmsn ngs ngs vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 m=2 ad=0.58 as=0.58 pd=4.6 ps=4.6
 xmbb ib_bb ngs vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 m=10 ad=0.58 as=0.58 pd=4.6 ps=4.6
-xmcmp ib_cmp ngs vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 m=5 ad=0.58 as=0.58 pd=4.6 ps=4.6
 * 3 % over a tenth of the baseband's current, for the DAC's span of at least 12 mV at 1.9 V
 * and 0 C. The span moves about 6 % over the corners against the 5 % between that and a 0.2 mV
 * step, so this width is set to 5 nm and the step at ss_hot is 0.2016 mV.
 xmdac ib_dac ngs vss vss sky130_fd_pr__nfet_01v8 w=2.065 l=8 ad=0.6 as=0.6 pd=4.73 ps=4.73
 
+* Comparator bias, sourced
+* 1 uA into the comparator's nfet diode, which mirrors it 5:1 into the tail, so the comparator
+* needs no pfet diode of its own to turn a sunk current round.
+xmcmp ib_cmp pg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=5 ad=0.58 as=0.58 pd=4.6 ps=4.6
 
 * Monitor enable, test_en and en
 xmtp1 tmb test_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6

@@ -1,12 +1,9 @@
 * comparator
 .subckt comparator inp inn dout ib en ready vdd vss
 
-* bias mirrors from the 5 uA input, fingers of 1/4 so every ratio is a finger count
-xbiasp ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=4 nf=20 ad=2.9 as=3.19 pd=25.8 ps=28.38
-xoff ib en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xfeed biasn ib vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=4 nf=20 ad=2.9 as=3.19 pd=25.8 ps=28.38
-xbiasn biasn biasn vss vss sky130_fd_pr__nfet_01v8 w=36 l=4 nf=36 ad=5.22 as=5.51 pd=46.44 ps=49.02
-xtail tail biasn vss vss sky130_fd_pr__nfet_01v8 w=36 l=4 nf=36 ad=5.22 as=5.51 pd=46.44 ps=49.02
+* bias, 1 uA sourced into a 7-finger diode, mirrored 5:1 into the tail
+xbiasn ib ib vss vss sky130_fd_pr__nfet_01v8 w=7 l=4 nf=7 ad=1.16 as=1.16 pd=10.32 ps=10.32
+xtail tail ib vss vss sky130_fd_pr__nfet_01v8 w=35 l=4 nf=35 ad=5.22 as=5.22 pd=46.44 ps=46.44
 
 * input pair, 20 um2 each keeps its offset near 0.1 mV at the baseband input
 xinp left inp tail vss sky130_fd_pr__nfet_01v8 w=10 l=2 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
@@ -26,16 +23,21 @@ xsink decide mirror vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58
 xdecp above decide vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdecn above decide vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* hysteresis, a 28 nA sink steered to the input below the decision
-* It is 1/180 of the bias, five fingers in series, and sets the hysteresis at the baseband
-* input to 2 I / g_m of the input pair, so it tracks the DAC step and not the load resistors.
-xhyst1 hyst biasn hyst2 vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xhyst2 hyst2 biasn hyst3 vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xhyst3 hyst3 biasn hyst4 vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xhyst4 hyst4 biasn hyst5 vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xhyst5 hyst5 biasn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsteerp inp dout_b hyst vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsteern inn dout hyst vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* hysteresis, a 24 nA sink steered to the input below the decision
+* It is 1/210 of the tail, six quarter fingers in series, and sets the hysteresis at the
+* baseband input to 2 I / g_m of the input pair, so it tracks the DAC step and not the loads.
+xhyst1 hyst ib hyst2 vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhyst2 hyst2 ib hyst3 vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhyst3 hyst3 ib hyst4 vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhyst4 hyst4 ib hyst5 vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhyst5 hyst5 ib hyst6 vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhyst6 hyst6 ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* steering switches, small so that a dout edge kicks the inputs by no decision's worth
+* Half-size dummies shorted across the inputs cancelled the kick too, but at 70 C one mismatch
+* sample then moved its trip by 1.7 mV, through the dummies' leakage into the inputs.
+xsteerp inp dout_b hyst vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsteern inn dout hyst vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * hold request, high while en or ready is low
 xholdpa hold en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -43,10 +45,15 @@ xholdpb hold ready vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.
 xholdna hold en holdmid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xholdnb holdmid ready vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* hold timer, 62 nA into 1.4 pF reaches the first inverter's threshold after about 16 us
+* timer current, about 60 nA turned round by a pfet diode
+xtimef timep ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=12 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtimed timep timep vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* hold timer, about 60 nA into 1.4 pF reaches the first inverter's threshold after about 16 us
 * The detector pair and the baseband amplifier need up to 10 us after ready to settle from a
-* cold start, and a mismatched pair reads as a carrier until then.
-xcharge timer ib vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* cold start, and a mismatched pair reads as a carrier until then. The timer is held at vss,
+* its state with the supply off, so a supply ramp starts it held.
+xcharge timer timep vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xreset timer hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xtimer timer vss sky130_fd_pr__cap_mim_m3_1 w=26.5 l=26.5
 
