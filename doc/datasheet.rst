@@ -501,7 +501,8 @@ The detector's conversion is stated as quasi-static, which is how the kit's BSIM
 every bench and row above.
 
 The detector's channel runs far above its quasi-static limit at 2.45 GHz, so its conversion
-depends on the channel model. With BSIM4's transient non-quasi-static mode (trnqsmod) set on MD
+depends on the channel model. The comparison below was made on the design of commit 740afd5,
+with the smaller detector pair, and has not been rerun. With BSIM4's transient non-quasi-static mode (trnqsmod) set on MD
 and MR, ``det_cw`` reads 4.6 to 6.9 dB more ref - det at 25 and 50 mV of carrier at tt, ss_cold
 and ff_hot, and a decay about 9 % faster (``make nqs-check``, ``doc/nqs_check.rst``, det_pair
 extracted). Neither mode has been compared with a measured device. Every row above uses the
@@ -517,8 +518,8 @@ Three points bear on the transistor figures.
   outside CI, the gain from the matched port voltage to rf_load fell from 23.1 to 21.9 dB, 1.1 dB
   of it in the 12 um poly gates of rf_fet, and S11 improved to -30 dB. The detector then sees
   about 1.2 dB less carrier than the rows above assume.
-* The chain runs one die without mismatch at each corner. On three fixed mismatch seeds at tt and
-  at ss_cold every die received the pattern without error, with eye margins of 1.95 to 2.10 mV
+* The chain runs one die without mismatch at each corner. On the design of commit 740afd5, with
+  three fixed mismatch seeds at tt and at ss_cold, every die received the pattern without error, with eye margins of 1.95 to 2.10 mV
   (``make chain-mismatch``, ``doc/chain_mismatch.rst``, drawn cells extracted).
 
 Production trim
@@ -744,6 +745,10 @@ pads or its supply grid exists yet.
 Strong inputs
 -------------
 
+This record was made on the design of commit 740afd5, before the RF stage moved onto its
+package, the detector and baseband pairs were redrawn and the comparator changed. It has not
+been rerun on the present design.
+
 The chain was run, trimmed as in production, at -30, -20 and -10 dBm at tt, ss_cold and ff_hot
 (``make overload``, ``doc/overload.rst``, drawn cells extracted). Every run received the pattern
 with no bit error, so the strongest input received without errors is -10 dBm at each of those
@@ -791,6 +796,9 @@ over the pattern exceeds the 900 uW of the specification at -10 dBm at every cor
 
 Curves
 ------
+
+The curves were drawn from runs on the design of commit 740afd5 and have not been redrawn for
+the present design.
 
 .. figure:: plot_ber.png
    :alt: model bit error rate against input power

@@ -189,14 +189,15 @@ target) is not built yet.
        trips (5 edges in 82 ns at tt, code 19) and code 63 has no hysteresis at ff, 1.9 V,
        0 C.
      - High
-     - 0.84/0.15 um steering switches, each with a half-size dummy driven in antiphase, and a
-       hysteresis sink of 1/210 of the tail, so the hysteresis stays under 0.35 mV when hot.
+     - 0.42/0.15 um steering switches, and a hysteresis sink of 1/210 of the tail, so the
+       hysteresis stays under 0.35 mV when hot. Half-size dummies across the inputs were
+       tried and removed, because they moved one mismatch sample's trip by 1.7 mV at 70 C.
      - ``cmp_dc`` counts dout edges at each crossing of both trips at a 10 ns step at codes 0,
        12, 13, 21, 23, 28, 31 and 63, held by the rows ``cmp_edges_max`` and ``cmp_edges_min``
        at every corner and at ff, 1.9 V and 0 C: exactly one edge everywhere, and at the five
        crossings (``doc/crossings.rst``). Hysteresis 0.25 to 0.29 mV at every code (rows
-       ``cmp_hyst_min`` and ``cmp_hyst_max``). The old comparator on the same bench gave 11
-       edges at code 19 and missed the trip at code 63 at tt.
+       ``cmp_hyst_min`` and ``cmp_hyst_max``). The old comparator on the same bench gave 13
+       edges at one crossing at tt.
    * - D2
      - The RF stage is stable only on an ideal ground. With the package's 0.5 nH ground bond
        its least mu falls to 0.82 to 0.89 at 5 to 6 GHz, and damping it on the shared ground
