@@ -598,3 +598,8 @@ Chain time points with the package
    The package's bond wires raised the chain's accepted time points from 0.93e6 to 0.97e6 to
    1.06e6 to 1.15e6 a corner, so the chain costs 2.17e8 to 2.37e8 MOSFET-points against its
    2.2e8 row at three corners, and that row is listed as not met.
+
+Chatter left at one crossing
+   Without the dummies, ``make crossings`` on commit e199ba1 gives one dout edge at every
+   crossing of every trip except at ss with low passives, 0 C and 1.9 V, where the falling trip
+   of code 0 gives 3 edges. It is listed as open.
