@@ -28,6 +28,29 @@ vdd, 0.5 nH on each of the two ground pins) with the off-core coils Lm (11.5 nH)
 
 ## Results
 
+The RF stage moved onto its package, the detector and baseband pairs were redrawn and the
+comparator changed after the tables further below were made. The clean-clone `.ci/run` of
+commit 6b264ca (empty HOME, shared documents beside it) gave these figures for that design,
+drawn cells extracted. It took 43 minutes of wall time and 226 core-minutes of user CPU time
+(`/usr/bin/time`, 13548 s) on 8 cores, against a budget of 240. It failed three rows:
+threshold_temperature (1.60 mV on one mismatch sample at ss_cold and 70 °C, since traced to the
+comparator's steering dummies, which were removed in commit e199ba1), and chain_cost and
+dac_step, which are listed in `signoff/pending`. The run of the design as submitted, commit
+e199ba1, was started but its figures are not recorded here.
+
+| Figure | tt | ss_cold | ss_hot | ff_hot | Limit |
+|---|---|---|---|---|---|
+| ook_typical, ook_corners: `chain.bit_errors` | 0 | 0 | 0 | 0 | 0 |
+| power: `chain.supply_uw` (µW) | 519 | 458 | 564 | 585 | 900 at tt |
+| chain_cost: `chain.mosfet_points` (206 MOSFETs) | 2.28e8 | 2.37e8 | 2.26e8 | 2.17e8 | at most 2.2e8 (own row, listed) |
+| `chain.chain_seconds` (s, one thread) | 2209 | 2284 | 2142 | 1980 | recorded |
+| s11: `s11.s11_db` (dB) | -17.6 | -13.9 | -13.9 | -18.8 | at most -7 |
+| `s11.supply_ua`, idle at bias code 10 (µA) | 285.7 | 240.8 | 297.0 | 351.1 | (plan 330 at tt) |
+| det_offset, bb_offset, bb_offset_20 (cells' own rows, mV) | 1.583, 0.327, 0.238 | | | | 1.67, 0.5, 0.5 |
+
+Every other row of `signoff/jorwen.toml` was met in that run. The tables below are those of
+commit 740afd5, the design before these changes.
+
 The figures below come from `.ci/run` (`make test`) in a clean clone of commit 740afd5 on
 2026-12-22, with an empty HOME and a copy of the shared documents beside it. `signoff run
 signoff/jorwen.toml` ended SIGNOFF PASS, with every row met and both planted faults caught.
