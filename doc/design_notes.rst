@@ -603,3 +603,9 @@ Chatter left at one crossing
    Without the dummies, ``make crossings`` on commit e199ba1 gives one dout edge at every
    crossing of every trip except at ss with low passives, 0 C and 1.9 V, where the falling trip
    of code 0 gives 3 edges. It is listed as open.
+
+Chain time-out with the package
+   In the clean-clone run of commit e199ba1 the chain at tt and at ss_cold passed its bench's
+   40-minute limit while a crossings run shared the machine. Behind the package it took 33 to
+   38 minutes a corner on an otherwise idle machine (commit 6b264ca), so the limit is now 55
+   minutes, and the chain's cost stays held by its MOSFET-point row.

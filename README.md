@@ -35,8 +35,11 @@ drawn cells extracted. It took 43 minutes of wall time and 226 core-minutes of u
 (`/usr/bin/time`, 13548 s) on 8 cores, against a budget of 240. It failed three rows:
 threshold_temperature (1.60 mV on one mismatch sample at ss_cold and 70 °C, since traced to the
 comparator's steering dummies, which were removed in commit e199ba1), and chain_cost and
-dac_step, which are listed in `signoff/pending`. The run of the design as submitted, commit
-e199ba1, was started but its figures are not recorded here.
+dac_step, which are listed in `signoff/pending`. The clean-clone run of commit e199ba1, with
+the dummies removed, met threshold_temperature and every other row that it measured, but the
+chain at tt and ss_cold passed the bench's 40-minute limit while a crossings run shared the
+machine (45.6 minutes of wall time, 236 core-minutes). The chain's limit is now 55 minutes a
+corner, and the design as submitted has not had a whole clean-clone run.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | Limit |
 |---|---|---|---|---|---|
