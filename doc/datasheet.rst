@@ -671,8 +671,10 @@ arrives before the release is not passed to dout. After the release, with no RF,
 with every pin low (CI 740afd5, ``startup``). During the ramp itself the logic has no defined
 levels, and dout reached 0.291 V at ff_hot while vdd was near 0.53 V.
 
-With en low the macro draws at most 1 uA from vdd at every corner, read from the ``startup``
-transient over the 5 us before en rises again (row ``standby_current``, see the table).
+With en low the macro draws at most 1 uA from vdd at every corner (row ``standby_current``),
+read from the ``startup`` transient over the 5 us before en rises again. ``signoff sim`` on
+commit e4d8ed5 gave 0.009 to 0.017 uA at tt, ss_cold and ss_hot and 0.44 uA at ff_hot, drawn
+cells extracted.
 
 test_en high turns the detectors off, connects test_p and test_n to the baseband inputs and
 turns on the ibias_mon copy. The benches start each run in normal mode from its own operating
@@ -691,7 +693,8 @@ Layout
 The three core cells are drawn by the Magic scripts in ``layout/`` from the kit's device
 generators, and ``make layout`` writes them to ``build/layout/``. Every cell is DRC clean in the
 kit's KLayout deck and in Magic's full rules, and matches its schematic in LVS (Magic and netgen)
-in its own configuration ``signoff/CELL.toml``. The figures below come from CI e4d8ed5.
+in its own configuration ``signoff/CELL.toml``. The figures below come from the clean-clone CI
+run of commit 6b264ca.
 
 .. list-table::
    :header-rows: 1
