@@ -673,7 +673,7 @@ levels, and dout reached 0.291 V at ff_hot while vdd was near 0.53 V.
 
 With en low the macro draws at most 1 uA from vdd at every corner (row ``standby_current``),
 read from the ``startup`` transient over the 5 us before en rises again. ``signoff sim`` on
-commit e4d8ed5 gave 0.009 to 0.017 uA at tt, ss_cold and ss_hot and 0.44 uA at ff_hot, drawn
+commit e4d8ed5 gave 0.003 to 0.017 uA at tt, ss_cold and ss_hot and 0.44 uA at ff_hot, drawn
 cells extracted.
 
 test_en high turns the detectors off, connects test_p and test_n to the baseband inputs and
