@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LAYOUT_CELLS := rf_fet det_pair bb_pair
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: setup demo unit layout signoff pending test clean step-check crossings chain-mismatch overload bias-shift nqs-check block-currents pictures plots FORCE
+.PHONY: setup demo unit layout extract signoff pending test clean step-check crossings chain-mismatch overload bias-shift nqs-check block-currents pictures plots FORCE
 
 setup:
 	$(PYTHON) -m pip install --quiet numpy pytest
@@ -14,7 +14,8 @@ setup:
 demo: setup
 	$(PYTHON) -m jorwen.demo
 
-unit: setup
+# The unit tests also compare the merged extraction with the per-finger one.
+unit: setup extract
 	$(PYTHON) -m pytest -q tests
 
 # Draw each core cell from its script into build/layout/CELL.gds
@@ -28,8 +29,12 @@ build/layout/%.gds: layout/%.tcl FORCE
 	@$(MAGIC) $< > build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
 	@test -s $@ || { echo "no layout written for $*"; tail -20 build/layout/$*.log; exit 1; }
 
+# Extract the drawn cells with their parallel fingers merged, into build/extract/
+extract: layout
+	$(PYTHON) -m jorwen.extract
+
 # Run every configuration whole, then list what is still open.
-signoff: setup layout
+signoff: setup layout extract
 	@status=0; for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || status=1; \

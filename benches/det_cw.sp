@@ -1,6 +1,7 @@
 Detector CW response
 .include spice/detector.spice
 .include spice/bb_amp.spice
+.include build/extract/probes.inc
 
 * bias from the bench, stand-in for the bias generator
 iidet vdd ib_det dc 0.6u
@@ -30,9 +31,9 @@ vamp amp 0 pwl(0 0 8u 0 8.01u 25m 12u 25m 12.01u 0 14u 0 14.01u 50m 18u 50m 18.0
 
 .tran 34p 21u 0 34p
 .control
-* MD's two fingers as Magic extracts the drawn det_pair (x0 and x5; xmd1 and xmd2 in the
-* schematic). A name that is not there stops the deck.
-set md_fingers = ( @m.xdet.xpair.x0.msky130_fd_pr__nfet_01v8_lvt[delvto] @m.xdet.xpair.x5.msky130_fd_pr__nfet_01v8_lvt[delvto] )
+* MD in the merged extraction of det_pair, named by make extract (xmd1 and xmd2 in the
+* schematic, one device once merged). A name that is not there stops the deck.
+set md_fingers = ( @m.xdet.xpair.{$det_pair_xmd1}.msky130_fd_pr__nfet_01v8_lvt[delvto] @m.xdet.xpair.{$det_pair_xmd2}.msky130_fd_pr__nfet_01v8_lvt[delvto] )
 
 * 3 sigma of the drawn pair's offset (det_offset, 1.58 mV on 100 samples)
 set shifts = ( 4.74m -4.74m )

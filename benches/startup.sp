@@ -1,5 +1,6 @@
 Start-up after a supply ramp and after en rises, no RF
 .include benches/macro.inc
+.include build/extract/probes.inc
 
 * 10 us supply ramp, en low from 80 to 100 us
 * Each phase leaves 45 us for the bias to settle and the comparator to release dout, then the
@@ -15,10 +16,11 @@ rtest test_drive test_en 1k
 rport port 0 50
 
 .control
-* threshold shift of MD in det_pair, one entry for each finger
-* x0 and x5 are MD's two fingers (xmd1 and xmd2 in the schematic) as Magic extracts the drawn
-* det_pair. A name that is not there stops the deck, so the start-up rows fail rather than pass.
-set detector_fingers = ( @m.xdut.xdet.xpair.x0.msky130_fd_pr__nfet_01v8_lvt[delvto] @m.xdut.xdet.xpair.x5.msky130_fd_pr__nfet_01v8_lvt[delvto] )
+* threshold shift of MD in det_pair, one entry for each schematic finger
+* The names come from make extract, which merges MD's two fingers into one device, so both
+* entries may name it. A name that is not there stops the deck, so the start-up rows fail
+* rather than pass.
+set detector_fingers = ( @m.xdut.xdet.xpair.{$det_pair_xmd1}.msky130_fd_pr__nfet_01v8_lvt[delvto] @m.xdut.xdet.xpair.{$det_pair_xmd2}.msky130_fd_pr__nfet_01v8_lvt[delvto] )
 
 save i(vmon) i(vsup) v(dout) v(vdd) v(en) v(xdut.xcmp.release)
 
