@@ -267,7 +267,13 @@ def with_ports(netlist, cell, ports, label):
 
 
 def clean_names(lines):
-    """Magic's names of unlabelled nets hold characters that ngspice may misread."""
+    """Magic's names of unlabelled nets hold characters that ngspice may misread.
+
+    A cell with no substrate tap of its own (bb_pair, all in n-well) couples to Magic's VSUBS,
+    which is the macro's ground. Left as a net of its own it holds only capacitors, so ngspice's
+    operating point fails on a singular matrix, and it is tied to node 0 instead.
+    """
+    lines = [re.sub(r"(?<=\s)VSUBS(?=\s)", "0", line) for line in lines]
     return [re.sub(r"[^\w.=+\- ]", "_", line) for line in lines]
 
 
