@@ -33,11 +33,19 @@ build/layout/%.gds: layout/%.tcl FORCE
 extract: layout
 	$(PYTHON) -m jorwen.extract
 
-# Run every configuration whole, then list what is still open.
+# Run every configuration whole, side by side, then list what is still open.
+# Each run's output goes to build/runs/NAME.log and is printed whole once all have ended.
 signoff: setup layout extract
+	@rm -rf build/runs && mkdir -p build/runs
+	@for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		echo "signoff run $$config (log in build/runs/$$name.log)"; \
+		{ signoff run $$config > build/runs/$$name.log 2>&1; echo $$? > build/runs/$$name.status; } & \
+	done; wait
 	@status=0; for config in $(CONFIGS); do \
-		echo "signoff run $$config"; \
-		signoff run $$config || status=1; \
+		name=$$(basename $$config .toml); \
+		echo; echo "signoff run $$config"; cat build/runs/$$name.log; \
+		test "$$(cat build/runs/$$name.status 2>/dev/null)" = 0 || status=1; \
 	done; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
