@@ -12,6 +12,9 @@ xdut vdd_pad vss_pad vss_rf_pad rf_in rf_load en test_en test_p test_n thr0 thr1
 xoff port vdd_ld vdd 0 rf_in rf_load vdd_pad vss_pad vss_rf_pad offcore
 vld vdd vdd_ld dc 0
 
+* the on-die path between the two grounds, at the estimate that ground_estimate selects
+xground vdd_pad vss_pad vss_rf_pad die_ground estimate={ground_estimate}
+
 * code pins through 1 kOhm at threshold code 19 and bias code 10, the nominal codes
 * The set bits follow vdd times code_on, so a deck can drop every pin low.
 .param code_on = 1

@@ -117,6 +117,30 @@ foreach x $m2_drains {
 }
 paint_rect m2 [expr {[lindex $m2_drains 0] - 0.13}] [expr {$d_bottom - 0.05}] [expr {[lindex $m2_drains 1] + 0.13}] [expr {$d_top + 0.05}]
 
+# Isolated p-well
+# M1 and M2 sit in a p-well over a deep n-well, so that their taps and bodies (vss, which is
+# vss_rf in rf_stage) are a net apart from the p-substrate that the rest of the macro taps to
+# its own vss. The deep n-well reaches 1.53 um past the outer edge of both guard rings: the
+# kit's n-well ring covers its edge 1.03 um inside, and 0.5 um of p-well is left between that
+# ring and the guard rings' p+ taps.
+set tap_left -1.615
+set tap_right 4.675
+set tap_half 6.87
+set ring_gap 1.53
+set dnw_left [expr {$tap_left - $ring_gap}]
+set dnw_right [expr {$tap_right + $ring_gap}]
+set dnw_bottom [expr {-$tap_half - $ring_gap}]
+set dnw_top [expr {$tap_half + $ring_gap}]
+box ${dnw_left}um ${dnw_bottom}um ${dnw_right}um ${dnw_top}um
+sky130::deep_nwell_draw
+puts "rf_fet: deep n-well [expr {$dnw_right - $dnw_left}] x [expr {$dnw_top - $dnw_bottom}] um"
+
+# The n-well ring's taps to met1 along its lower side, where the ring's li runs 0.03 um
+# outside the deep n-well's edge
+set ring_y [expr {$dnw_bottom - 0.03}]
+box [expr {$dnw_left + 0.5}]um [expr {$ring_y - 0.085}]um [expr {$dnw_right - 0.5}]um [expr {$ring_y + 0.085}]um
+sky130::mcon_draw
+
 # Ports, in the schematic's order
 proc port_label {name layer x y index} {
     box ${x}um ${y}um ${x}um ${y}um
@@ -127,6 +151,7 @@ port_label d m2 $m2_x [expr {($d_bottom + $d_top) / 2.0}] 1
 port_label g m1 -1.45 0 2
 port_label cg m1 [expr {$m2_x + 1.45}] $m2_y 3
 port_label vss m2 [expr {[lindex $m1_sources 0] + $pitch / 2.0}] [expr {($vss_bottom + $vss_top) / 2.0}] 4
+port_label dnw m1 [expr {($dnw_left + $dnw_right) / 2.0}] $ring_y 5
 
 # Write the layout
 puts "rf_fet: writing build/layout/rf_fet.gds"

@@ -1,5 +1,10 @@
 * RF transistor pair
-.subckt rf_fet d g cg vss
+.subckt rf_fet d g cg vss dnw
+
+* Both devices sit in a p-well over a deep n-well, with their bodies and the p-well's taps on
+* vss and the deep n-well's n-well ring on dnw, which rf_stage ties to vdd. The well junctions
+* are no devices of the kit's extraction, so dnw joins nothing here; the benches carry them
+* (spice/offcore.spice, die_ground).
 
 * Four wide fingers a device, counted with m, because Magic extracts one device per gate
 * finger and every extracted device costs about 0.6 % of the chain time. The bias copy in
