@@ -101,7 +101,8 @@ def testbench_lines(saves=()):
     """The tester around the macro, with every pin driven through a source impedance.
 
     The port and the test inputs also carry small-signal sources, at zero until an AC or noise
-    analysis sets them. The macro's supply and ground pins sit behind their package bonds.
+    analysis sets them. The macro's supply and ground pins sit behind their package bonds, and
+    the two grounds meet on the die through the deep n-well's path at its low estimate.
     """
     pins = " ".join(["vdd_pad", "vss_pad", "vss_rf_pad", "rf_in", "rf_load", "en", "test_en",
                      "test_p", "test_n"]
@@ -109,6 +110,7 @@ def testbench_lines(saves=()):
     lines = [
         f"xdut {pins} jorwen",
         "xoff port vdd_ld vdd 0 rf_in rf_load vdd_pad vss_pad vss_rf_pad offcore",
+        "xground vdd_pad vss_pad vss_rf_pad die_ground estimate={ground_estimate}",
         "vsupply vdd 0 dc 1.8",
         "vld vdd vdd_ld dc 0",
         f"brf port_carrier 0 v = v(rf_amp) * v(rf_env) * sin({2 * math.pi * CARRIER_HZ:.10e} * time)",
