@@ -95,7 +95,8 @@ def number(text):
 def join_lines(text):
     lines = []
     for raw in text.splitlines():
-        line = raw.strip()
+        # Magic marks a capacitor to the untapped substrate with a trailing comment.
+        line = re.sub(r"\s[$;*].*$", "", raw).strip()
         if not line or line.startswith("*"):
             continue
         if line.startswith("+"):

@@ -95,3 +95,9 @@ def test_drawn_cells_merged_as_drawn(cell):
     fingers = parse((FOLDER / f"{cell}.fingers.spice").read_text())
     assert len(merged.devices) < len(fingers.devices)
     assert all(device.parameters["mult"] == device.parameters["m"] for device in merged.devices)
+
+
+def test_untapped_substrate_becomes_ground():
+    from jorwen.extract import clean_names, join_lines
+    lines = clean_names(join_lines("C19 dnw VSUBS 23.4538f $ **FLOATING\nC20 a_1_2# g 1f\n"))
+    assert lines == ["C19 dnw 0 23.4538f", "C20 a_1_2_ g 1f"]
