@@ -4,8 +4,8 @@ from pathlib import Path
 
 import pytest
 
-from jorwen.extract import (CELLS, FOLDER, ExtractError, check_files, compare, device_map, merge,
-                            parse)
+from jorwen.extract import (CELLS, FOLDER, ExtractError, check_files, clean_names, compare, device_map,
+                            join_lines, merge, parse)
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -98,6 +98,5 @@ def test_drawn_cells_merged_as_drawn(cell):
 
 
 def test_untapped_substrate_becomes_ground():
-    from jorwen.extract import clean_names, join_lines
     lines = clean_names(join_lines("C19 dnw VSUBS 23.4538f $ **FLOATING\nC20 a_1_2# g 1f\n"))
     assert lines == ["C19 dnw 0 23.4538f", "C20 a_1_2_ g 1f"]
