@@ -609,3 +609,29 @@ Chain time-out with the package
    40-minute limit while a crossings run shared the machine. Behind the package it took 33 to
    38 minutes a corner on an otherwise idle machine (commit 6b264ca), so the limit is now 55
    minutes, and the chain's cost stays held by its MOSFET-point row.
+
+Merged extraction
+-----------------
+
+Trim failed on the first merged netlist
+   The first merged bb_pair kept Magic's substrate node VSUBS, which in an n-well cell with
+   no substrate tap holds only capacitors (0.67 pF from the well). The operating point failed
+   on a singular matrix and fell back to a transient one, and the chain at tt ended with
+   "the lowest threshold (code 63) is still above the target". The extraction step now ties
+   VSUBS to node 0, the macro's ground, and the trim finds code 19 again.
+
+Trailing comments on extracted capacitors
+   Once rf_fet sat in a deep n-well, Magic wrote its well-to-substrate capacitor with a
+   trailing ``$ **FLOATING``, which the name cleaning turned into stray tokens. Inline
+   comments are now dropped before a line is read.
+
+RF ground
+---------
+
+Bodies on vss_rf to 20 GHz
+   The bias copy, the cascode diodes and the pull-downs of rf_stage now have their bodies on
+   vss_rf, as they will sit in rf_fet's isolated p-well when rf_stage is drawn. With no path
+   between the grounds, that gave a mu of 0.998 at 19 GHz at ss_hot (``rf_stab``), not the
+   0.75 that an earlier comment gave. With the deep n-well's path in place, mu is 1.0032 or
+   more to 20 GHz at every corner, and at most 0.007 lower in band than before the move. The
+   lowest figure to 20 GHz falls at the end of the sweep, so mu is still falling there.

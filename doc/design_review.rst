@@ -4,12 +4,15 @@ Design review
 The plan was reviewed before design work by reading and hand calculation, and a
 second reading of the plan added three cases (S1 to S3). The first cut of the whole chain
 was reviewed again by reading its netlists, benches and trim, which added C1 to C5, and the
-landed design with its drawn core was reviewed once more, which added D1 to D6. Each
+landed design with its drawn core was reviewed once more, which added D1 to D6. The margins
+work was reviewed from its clean-clone run, which added T1 to T4, and the plan for drawing
+the whole macro was reviewed, which added A1 to A5. Each
 row gives the failing case, its severity, the fix built into the design and what covers
 it. "Pending" means the covering test does not exist yet or has not been run, and the
 reason is given. Figures of R and S rows come from the schematic, and figures of C and D
 rows name their netlist, in the bench or record that the row names. D4 (the threshold
-target) is not built yet.
+target), T3 (the gain at ff_hot), A2 (the budget of the drawn macro) and A4 (the top's LVS
+netlist) belong to work that is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -241,3 +244,53 @@ target) is not built yet.
        MOSFET-point budget does not allow.
      - ``bb_offset`` 0.327 mV and ``bb_offset_20`` 0.238 mV (``signoff run
        signoff/bb_pair.toml``). The model's baseband pole is 648 kHz or more at every corner.
+   * - T2
+     - The planted wide gate-bias diode slows the detector's decay from 0.28 to 1.12 us, but
+       it was declared only against ``ber``, which it no longer moves at 0.6 uA of gate bias.
+     - Low
+     - The ``ber`` entry stays as a listed miss, and the same patch is declared a second time
+       against ``det_decay``, the row that guards this slip.
+     - The faults check of ``signoff run signoff/jorwen.toml`` in CI, fault
+       ``det_bias_diode_wide_decay``.
+   * - T4
+     - Extracted shorted dummies and separate fingers (about 28 devices of the core cells)
+       hold the chain at 2.15e8 to 2.34e8 MOSFET-points against its 2.2e8 row.
+     - Medium
+     - The core cells are simulated from a merged extraction of the project's own
+       (``make extract``, ``jorwen/extract.py``), one device for each group of parallel
+       fingers with ``m`` and ``mult`` set to the finger count, and shorted dummies dropped.
+     - ``chain.mosfets`` and ``chain_cost`` at every corner in CI (see the README's results).
+   * - A1
+     - vss_rf and vss are one net through the p-substrate, so the RF stage's own ground pin
+       isolates nothing on the die: joined through 0.01 and 10 ohm, ``rf_stab`` gives a mu of
+       0.70 and 0.86 at ss_hot.
+     - High
+     - rf_fet is drawn in an isolated p-well inside a deep n-well (9.35 x 16.8 um) tied to
+       vdd through a new pin, and the devices of rf_stage that return on vss_rf have their
+       bodies there. The benches join the two grounds through the kit's p-well to deep
+       n-well and deep n-well to substrate diodes on the drawn areas, with 60 ohm or 6.7 kOhm
+       of substrate to vss's taps (``die_ground`` in ``spice/offcore.spice``).
+     - LVS of rf_fet keeps vss a net of its own (``signoff run signoff/rf_fet.toml``).
+       ``rf_stab`` at every corner at both estimates, rows ``rf_stability`` (low estimate)
+       and ``rf_stability_high``: mu at least 1.0099 (ss_hot, high estimate, ``signoff sim``),
+       and at least 1.0113 at the five crossings. s11 and the gain budget hold with the path.
+   * - A3
+     - The benches probe MD's fingers by the names that signoff's per-finger extraction
+       gives (x0 and x5), which a merged extraction does not keep.
+     - Medium
+     - ``make extract`` writes a map from each schematic device to its merged device, and an
+       ngspice include of the names, ``build/extract/probes.inc``, from which ``startup`` and
+       ``det_cw`` take MD.
+     - ``startup`` and ``det_cw`` at every corner on the merged netlists in CI. ``det_cw``
+       fails its row with a decay of 99 us when the shift misses MD.
+   * - A5
+     - Magic's merged netlist writes one device with M = n, no mult and only the first
+       finger's junction areas, and the kit's netgen setup drops both before it compares, so
+       a merged bb_pair without mult would simulate an offset sigma about 2.8 times too large.
+     - Medium
+     - The extraction step sets ``mult`` to the finger count and the summed junction areas
+       of each end, shared over the fingers, from Magic's per-finger netlist.
+     - ``tests/test_extract.py`` compares the merged netlist with the per-finger one group
+       by group (width, count, mult, areas and perimeters), on hand-written cases and on the
+       three drawn cells, and fails on a missing or garbled netlist. ``bb_offset`` on 100
+       samples of the merged bb_pair reads 0.372 mV against 0.327 mV per finger.
