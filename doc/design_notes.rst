@@ -620,6 +620,16 @@ Trim failed on the first merged netlist
    "the lowest threshold (code 63) is still above the target". The extraction step now ties
    VSUBS to node 0, the macro's ground, and the trim finds code 19 again.
 
+Chain count with the merged core
+   signoff's per-finger extraction gave the chain 206 MOSFETs and 2.17e8 to 2.37e8
+   MOSFET-points (clean-clone CI of commit 6b264ca). With the core cells merged (rf_fet 8 to
+   2 devices, det_pair 6 to 2, bb_pair 20 to 2) the chain at tt has 176 MOSFETs, 1.106e6
+   accepted points and 1.95e8 MOSFET-points, with 0 bit errors and 519 uW, in 2028 s
+   (``signoff sim`` on commit 658708c, before the deep n-well). bb_offset on 100 samples of
+   the merged bb_pair reads 0.372 mV (0.477 mV on 20) against 0.327 mV (0.238 mV) per
+   finger, in a copy of ``signoff/bb_pair.toml`` that names the merged netlist. A sigma from
+   100 samples has a standard error of about 7 %.
+
 Trailing comments on extracted capacitors
    Once rf_fet sat in a deep n-well, Magic wrote its well-to-substrate capacitor with a
    trailing ``$ **FLOATING``, which the name cleaning turned into stray tokens. Inline
