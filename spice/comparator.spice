@@ -33,11 +33,15 @@ xhyst4 hyst4 ib hyst5 vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 p
 xhyst5 hyst5 ib hyst6 vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xhyst6 hyst6 ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* steering switches, small so that a dout edge kicks the inputs by no decision's worth
-* Half-size dummies shorted across the inputs cancelled the kick too, but at 70 C one mismatch
-* sample then moved its trip by 1.7 mV, through the dummies' leakage into the inputs.
-xsteerp inp dout_b hyst vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsteern inn dout hyst vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* steering switches, pfets with their wells on their own inputs
+* A pfet turns the sink onto an input with a falling gate, so each dout edge couples charge
+* onto the inputs with the decision. Nfets needed a rising gate, whose kick against the
+* decision made dout chatter at the falling trip at ss, 1.9 V and 0 C. Without back bias a
+* 2 um switch passes 1.3 times the sink's current down to a 0.6 V common mode at ss and 0 C.
+* A low-threshold pfet would reach lower, but its model takes another count of mismatch
+* draws, which gives every later device of the macro a new mismatch sample.
+xsteerp inp dout hyst inp sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsteern inn dout_b hyst inn sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * hold request, high while en or ready is low
 xholdpa hold en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
