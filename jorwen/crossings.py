@@ -17,6 +17,7 @@ CROSSINGS = [
     ("ff_1v7_70c_rc_high", "ff", 1.7, 70, "high"),
     ("ff_1v7_70c_rc_low", "ff", 1.7, 70, "low"),
     ("ff_1v9_0c", "ff", 1.9, 0, "low"),
+    ("ss_1v9_70c_rc_high", "ss", 1.9, 70, "high"),
 ]
 
 BENCHES = ["rf_stab", "s11", "rf_gain", "det_cw", "bb_ac", "cmp_dc", "bias_dc", "bias_loop", "startup"]
@@ -30,6 +31,7 @@ BUDGETS = {
     "bb_ac.pole_khz": (600, None),
     "bb_ac.noise_uv": (None, 150),
     "bb_ac.leak_na": (None, 0.5),
+    "bb_ac.vds_min_v": (0.15, None),
     "cmp_dc.step_mv": (None, 0.2),
     "cmp_dc.hyst_mv": (0.2, 0.35),
     "cmp_dc.hyst_min_mv": (0.2, None),

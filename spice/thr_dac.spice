@@ -1,13 +1,13 @@
 * thr_dac
 .subckt thr_dac thr0 thr1 thr2 thr3 thr4 thr5 outp outn ib en vdd vss
 
-* unit mirror, 1.02 uA over 58 1/3 fingers of 1/8 gives 17.5 nA a unit
+* unit mirror, 1.02 uA over 57 1/2 fingers of 1/8 gives 17.7 nA a unit
 * The finger count and bias_gen's input current set the step against the 20 uA tail of the
-* input pair, for 0.196 mV at the baseband input. The third of a finger is three in series.
-xdiode ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 nf=1 m=58 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xthird1 third1 ib vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xthird2 third2 ib third1 vdd sky130_fd_pr__pfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xthird3 ib ib third2 vdd sky130_fd_pr__pfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* input pair, for 0.198 mV at the baseband input at ss_hot, with 12.05 mV of span left at ff,
+* 1.9 V and 0 C. The half finger is two in series.
+xdiode ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 nf=1 m=57 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhalf1 half1 ib vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhalf2 ib ib half1 vdd sky130_fd_pr__pfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * fixed 1.2 units into outp
 * It moves every rising trip down by 0.6 step, so the rising trips of codes 0 and 63 sit
