@@ -58,8 +58,10 @@ test: unit signoff
 step-check: setup
 	$(PYTHON) -m jorwen.step_check
 
-crossings: setup layout
-	$(PYTHON) -m jorwen.crossings
+CROSSINGS_JOBS ?= 4
+
+crossings: setup layout extract
+	$(PYTHON) -m jorwen.crossings --jobs $(CROSSINGS_JOBS)
 
 chain-mismatch: setup layout
 	$(PYTHON) -m jorwen.chain_mismatch

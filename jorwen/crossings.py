@@ -95,13 +95,14 @@ def write_config():
 
 def simulate(bench, corner):
     print(f"running {bench} at {corner}", flush=True)
-    result = subprocess.run(["signoff", "sim", str(CONFIG), bench, "--corner", corner],
-                            capture_output=True, text=True)
+    # Give every run a folder of its own, so that runs of one bench can go side by side.
+    folder = CONFIG.parent / "runs" / f"{bench}.{corner}"
+    result = subprocess.run(["signoff", "sim", str(CONFIG), bench, "--corner", corner, "-j", "1",
+                             "--out", str(folder)], capture_output=True, text=True)
     text = result.stdout + result.stderr
     log = CONFIG.parent / f"{bench}.{corner}.log"
     log.write_text(text)
-    # Keep the deck's own log, because the next crossing of this bench empties its folder.
-    run_log = Path(f"build/signoff/{CONFIG.stem}.sim.{bench}/spec/{bench}/{corner}/run.log")
+    run_log = folder / "spec" / bench / corner / "run.log"
     if not run_log.exists():
         return bench, corner, {}, {}, f"no run log {run_log}"
     deck_log = run_log.read_text(errors="replace")
@@ -185,12 +186,11 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=2, help="simulations at a time")
     arguments = parser.parse_args(argv)
     write_config()
-    # Keep each bench's crossings in one worker, because signoff sim reuses one folder a bench.
-    def crossings_of(bench):
-        return [simulate(bench, corner[0]) for corner in CROSSINGS]
-
+    # Start the longest bench first, so that the short ones fill in around it.
+    order = sorted(BENCHES, key=lambda bench: bench != "startup")
+    work = [(bench, corner[0]) for bench in order for corner in CROSSINGS]
     with concurrent.futures.ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
-        results = [result for batch in pool.map(crossings_of, BENCHES) for result in batch]
+        results = list(pool.map(lambda pair: simulate(*pair), work))
     misses = write_record(results)
     return 1 if misses else 0
 
