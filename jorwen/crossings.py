@@ -111,7 +111,9 @@ def simulate(bench, corner):
         figures, rows = parse_figures(bench, deck_log), parse_rows(text)
     except ValueError as error:
         return bench, corner, {}, {}, f"unreadable output: {error}"
-    if result.returncode != 0 or not figures:
+    # signoff sim exits 1 on a missed row, which the record keeps as a miss with its figures.
+    missed_row = any(not met for met, _ in rows.values())
+    if not figures or (result.returncode != 0 and not missed_row):
         return bench, corner, figures, rows, f"run failed (exit {result.returncode}), see {log}"
     return bench, corner, figures, rows, ""
 
