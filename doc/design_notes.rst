@@ -594,6 +594,13 @@ Dummies of the hysteresis steer
    dout edge at every crossing at the four corners and at 1.9 V and 0 C, with a hysteresis of
    0.25 to 0.29 mV.
 
+   A later run points to another cause. The seeded mismatch draws are taken in netlist order,
+   so two more devices ahead of bias_gen give every later device another draw: with two dummy
+   nfets added to the present comparator, sample 13 reads 7.031 uA at bias code 7 against
+   7.710 uA without them. The "same die" was then another die, and the 1.7 mV move was most
+   likely that die's baseband pair leaving saturation at 70 C (see the baseband headroom
+   below), not the dummies' leakage. The exact netlist of that run was not rebuilt.
+
 Chain time points with the package
    The package's bond wires raised the chain's accepted time points from 0.93e6 to 0.97e6 to
    1.06e6 to 1.15e6 a corner, so the chain costs 2.17e8 to 2.37e8 MOSFET-points against its
@@ -602,7 +609,25 @@ Chain time points with the package
 Chatter left at one crossing
    Without the dummies, ``make crossings`` on commit e199ba1 gives one dout edge at every
    crossing of every trip except at ss with low passives, 0 C and 1.9 V, where the falling trip
-   of code 0 gives 3 edges. It is listed as open.
+   gives 3 edges at every code but 12. An nfet switch turns the sink onto an input with a
+   rising gate, and that edge's charge moves the baseband outputs against the decision. The
+   switches are now 2/0.15 um pfets gated the other way round, which turn on with a falling
+   gate and so kick with the decision, each with its well on its own input. ``cmp_dc`` gives one
+   edge at every code and trip at the four corners, at 1.9 V and 0 C, at every crossing and at
+   ss 1.9 V 0 C with low passives, also with the sink 30 % above and below its size
+   (commit 9591c24). The record had missed that crossing, because ``make crossings`` dropped
+   every figure of a run whose row at 1.9 V and 0 C failed; it now keeps them.
+
+Steering pfets with their wells on vdd
+   About 1.15 V of back bias left the switches unable to carry the sink's current, and the
+   hysteresis fell to 0.094 mV at ss, 1.9 V and 0 C. The wells are on the switches' own inputs.
+
+Low-threshold steering pfets drew other dies
+   0.42/0.35 um low-threshold pfets also removed the chatter, but the threshold bench then read
+   sample 13 4.16 mV off at ss_cold and 70 C. The low-threshold model takes the seeded random
+   draws in another count, so every later device, bias_gen among them, drew another die
+   (ibias_mon 7.014 against 7.710 uA at bias code 7). Standard pfets keep every die, and the
+   trips of the 20 samples moved by at most 0.0094 mV at tt, ss_cold and ff_hot.
 
 Chain time-out with the package
    In the clean-clone run of commit e199ba1 the chain at tt and at ss_cold passed its bench's
