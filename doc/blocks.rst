@@ -59,7 +59,7 @@ Pins
 ============ ==================================================================
 Cell         Pins, in order
 ============ ==================================================================
-rf_fet       d g cg vss
+rf_fet       d g cg vss dnw
 rf_stage     rf_in rf_load ib en vdd vss vss_rf
 det_pair     d_rf d_ref det ref gate vss
 detector     rf_load det ref ib_det ib_cm en test_en vdd vss
@@ -77,22 +77,36 @@ jorwen       vdd vss vss_rf rf_in rf_load en test_en test_p test_n thr0 thr1 thr
 
 The RF stage returns its signal current on ``vss_rf``, a ground pin and bond of its own.
 M1's source, the shunt match capacitor, the gate-bias copy, the cascode gate's diodes and
-decoupling, and the shield of the rf_in pad sit on it. The bodies of every device, the
-rf_load pad's shield and the stage's supply decoupling sit on ``vss``. On one shared ground
-bond of 0.5 nH the stage's stability factor fell to 0.82 at 6 GHz.
+decoupling, the pull-downs and the shield of the rf_in pad sit on it, and so do the bodies of
+M1, M2, the gate-bias copy, the cascode diodes and the pull-downs. rf_fet is drawn in a p-well
+isolated by a deep n-well, whose n-well ring is its pin ``dnw``, tied to vdd in rf_stage, so
+``vss_rf`` is a net of its own on the die. The other bodies, the rf_load pad's shield and the
+stage's supply decoupling sit on ``vss``. On one shared ground bond of 0.5 nH the stage's
+stability factor fell to 0.82 at 6 GHz.
+
+The benches join the two grounds on the die as the layout leaves them (``die_ground`` in
+``offcore.spice``): the kit's p-well to deep n-well diode from ``vss_rf`` to vdd and its deep
+n-well to substrate diode, on the drawn areas, with the substrate's resistance to the taps of
+``vss`` at a low estimate of 60 Ω and a high one of 6.7 kΩ. ``ground_estimate`` selects the
+estimate, and every bench but ``rf_stab``, which runs both, takes the low one.
 
 Drawn cells
 -----------
 
 The three core cells are drawn by the Magic scripts in ``layout/`` and their schematics
-follow the drawn fingers exactly. Every drawn finger is one device in the extracted
-netlist and costs about 0.6 % of the chain's simulation time, so each cell has as few
-fingers as its matching allows.
+follow the drawn fingers exactly. The macro's benches simulate them from a merged extraction
+(``make extract``, into ``build/extract/``): Magic's capacitance-only extraction with each
+group of parallel fingers written as one device with ``m`` and ``mult`` equal to the finger
+count, the summed junction areas of each end shared over the fingers, and shorted dummies
+dropped. ``mult`` keeps the kit's mismatch that of the whole group. The step also writes a map
+from each schematic device to its merged device, and ``build/extract/probes.inc``, from which
+the benches take the names of the devices that they shift. The cells' own configurations
+judge signoff's per-finger extraction.
 
 ========== ================================================== ===================
 Cell       Fingers                                            Matching
 ========== ================================================== ===================
-rf_fet     M1 4 x 12/0.15 um, M2 4 x 6/0.15 um                none needed
+rf_fet     M1 4 x 12/0.15 um, M2 4 x 6/0.15 um, deep n-well   none needed
 det_pair   MD and MR 2 x 7.2/1.8 um each, one dummy at each   D R R D, mirrored
            end
 bb_pair    2 rows of 8 x 144/0.5 um, 8 a side, one dummy at   ABBAABBA over
