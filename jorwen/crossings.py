@@ -29,7 +29,7 @@ BUDGETS = {
     "det_cw.decay_us": (None, 0.3),
     "bb_ac.gain_db": (20, 30),
     "bb_ac.pole_khz": (600, None),
-    "bb_ac.noise_uv": (None, 150),
+    "bb_ac.noise_uv": (None, 60),
     "bb_ac.leak_na": (None, 0.5),
     "bb_ac.vds_min_v": (0.15, None),
     "cmp_dc.step_mv": (None, 0.2),
