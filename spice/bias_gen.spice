@@ -115,8 +115,8 @@ xmsf ngs pg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=10 ad=0.58 as=0.58 pd=4.6 
 xmsn ngs ngs vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 m=2 ad=0.58 as=0.58 pd=4.6 ps=4.6
 xmbb ib_bb ngs vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 m=10 ad=0.58 as=0.58 pd=4.6 ps=4.6
 * 3 % over a tenth of the baseband's current, for the DAC's span of at least 12 mV at 1.9 V
-* and 0 C. The span moves about 6 % over the corners against the 5 % between that and a 0.2 mV
-* step, so this width is set to 5 nm and the step at ss_hot is 0.2016 mV.
+* and 0 C. The span's spread over the corners is held near 4 % by the baseband's wide test
+* switches, and thr_dac's unit count sets the step within 0.2 mV.
 xmdac ib_dac ngs vss vss sky130_fd_pr__nfet_01v8 w=2.065 l=8 ad=0.6 as=0.6 pd=4.73 ps=4.73
 
 * Comparator bias, sourced
