@@ -670,3 +670,46 @@ Bodies on vss_rf to 20 GHz
    0.75 that an earlier comment gave. With the deep n-well's path in place, mu is 1.0032 or
    more to 20 GHz at every corner, and at most 0.007 lower in band than before the move. The
    lowest figure to 20 GHz falls at the end of the sweep, so mu is still falling there.
+
+Baseband headroom
+-----------------
+
+Pair in triode when hot
+   On the real bias generator the trimmed tail current rises about 12 % from 27 to 70 C, and
+   the trim holds it at 10 uA even at the high resistor corner, while the supply adds only
+   about 2.6 %. The loads' drop then met the pair's source, which falls as |Vth| falls when
+   hot: the least drain-source voltage was 0.038 V at ff, 1.9 V, 70 C, high passives, and
+   0.036 V on the worst of 20 samples at ss there (``bb_ac``, which now runs on the trimmed
+   bias generator with the DAC and comparator as loads). Each load is now tapped at 0.68 of its
+   length, two 1 MOhm resistors average the taps, and two degenerated nfet bleeds on that mean
+   sink current from both outputs once their common mode nears 1 V when hot. They see the mean
+   alone, so the differential gain loses only 0.3 dB. The least drain-source voltage is now
+   0.263 V at that crossing and at least 0.244 V on the worst of 20 samples (commit d845bd0),
+   and 0.277 V or more at every crossing of ``make crossings``.
+
+Lower loads alone
+   Lower loads left the gain at 20.0 dB at ss, 1.7 V, 0 C, low passives with 0.17 V of headroom,
+   and the comparator's tail then had about 45 mV at the outputs' 0.67 V there.
+
+Pair's well on vdd
+   The body effect gave 60 to 120 mV more headroom but widened the DAC step's spread to 4.5 to
+   5 %, so the well stays on the tail.
+
+Bleeds too large
+   Bleeds of 256 and 128 um2 slowed the sense node, and dout gave three edges at a falling trip
+   at tt, 1.9 V and 0 C. The 64 um2 bleeds hold one edge there.
+
+DAC step over the corners
+   Most of the step's spread came from the 2 um test switches' on-resistance against the DAC
+   bench's 100 kOhm input stand-in, about 2 %, more than from the tail's supply dependence.
+   The test switches are now single 32/0.5 um nfets, since the tester holds both pins near
+   0.55 V, and the pfet halves and their inverter are gone. With the unit mirror's diode at 57 1/2
+   fingers the step is 0.1982 mV at ss_hot and at most 0.1970 mV elsewhere (``cmp_dc``).
+
+Threshold drift on one sample
+   On the merged design (commit 8d332e0) threshold_temperature reads 0.689 mV on sample 15 at tt
+   and 70 C, and at most 0.267 mV on the other 119 readings. On that die the baseband outputs
+   move by under 1 mV at a fixed 2.4 mV input between 27 and 70 C, which is about 0.05 mV at the
+   input, so the shift lies in the comparator or the DAC. The cause is not found yet, and the
+   case is listed.
+
