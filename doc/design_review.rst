@@ -244,6 +244,18 @@ netlist) belong to work that is not built yet.
        MOSFET-point budget does not allow.
      - ``bb_offset`` 0.327 mV and ``bb_offset_20`` 0.238 mV (``signoff run
        signoff/bb_pair.toml``). The model's baseband pole is 648 kHz or more at every corner.
+   * - T1
+     - The baseband pair leaves saturation at ss and 70 C: at high passives and 1.9 V one
+       mismatch sample is off by 2.91 mV, and threshold_temperature reads 0.980 mV.
+     - High
+     - A common-mode bleed on the loads' taps clamps the outputs near 1 V when hot, and the
+       test switches are single 32/0.5 um nfets. ``bb_ac`` runs on the trimmed bias
+       generator and prints the pair's least drain-source voltage.
+     - ``bb_ac.vds_min_v`` at least 0.277 V at every crossing (``make crossings``, budget
+       0.15 V). Row ``threshold_ss_1v9_70c`` on 20 samples at ss, 1.9 V, 70 C: 0.177 mV.
+       threshold_temperature 0.689 mV on one sample at tt and 70 C and at most 0.267 mV on the
+       other 119 readings (``signoff sim threshold --samples 20``, commit 8d332e0), so the
+       plan's 0.35 mV is still listed.
    * - T2
      - The planted wide gate-bias diode slows the detector's decay from 0.28 to 1.12 us, but
        it was declared only against ``ber``, which it no longer moves at 0.6 uA of gate bias.
