@@ -28,88 +28,71 @@ vdd, 0.5 nH on each of the two ground pins) with the off-core coils Lm (11.5 nH)
 
 ## Results
 
-The RF stage moved onto its package, the detector and baseband pairs were redrawn and the
-comparator changed after the tables further below were made. The clean-clone `.ci/run` of
-commit 6b264ca (empty HOME, shared documents beside it) gave these figures for that design,
-drawn cells extracted. It took 43 minutes of wall time and 226 core-minutes of user CPU time
-(`/usr/bin/time`, 13548 s) on 8 cores, against a budget of 240. It failed three rows:
-threshold_temperature (1.60 mV on one mismatch sample at ss_cold and 70 °C, since traced to the
-comparator's steering dummies, which were removed in commit e199ba1), and chain_cost and
-dac_step, which are listed in `signoff/pending`. The clean-clone run of commit e199ba1, with
-the dummies removed, met threshold_temperature and every other row that it measured, but the
-chain at tt and ss_cold passed the bench's 40-minute limit while a crossings run shared the
-machine (45.6 minutes of wall time, 236 core-minutes). The chain's limit is now 55 minutes a
-corner, and the design as submitted has not had a whole clean-clone run.
+The figures below come from `.ci/run` (`make test`) in a clean clone of commit 8fd6b6c on
+2026-12-23, with an empty HOME and a copy of the shared documents beside it. It exited 0 in
+36 minutes of wall time and 197 core-minutes of user CPU time (`/usr/bin/time`, 11830 s) on
+8 cores, against a budget of 60 minutes and 300 core-minutes, with the four configurations run
+side by side. `signoff run signoff/jorwen.toml` met all 32 rows and ended SIGNOFF OPEN on one
+listed miss, the planted wide gate-bias diode against `ber`; the same patch against `det_decay`
+was caught. rf_fet, det_pair and bb_pair ended SIGNOFF PASS. The three drawn cells are simulated
+from their merged extraction, with capacitance only, and thr_dac, the comparator and bias_gen
+from their schematics with junction areas and estimated wire loads, so signoff labels the
+macro's rows "on the schematic". Each figure is the worst of its run, from the bench in the
+first column. The limits are the specification's, or the project's own where marked.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | Limit |
 |---|---|---|---|---|---|
 | ook_typical, ook_corners: `chain.bit_errors` | 0 | 0 | 0 | 0 | 0 |
 | power: `chain.supply_uw` (µW) | 519 | 458 | 564 | 585 | 900 at tt |
-| chain_cost: `chain.mosfet_points` (206 MOSFETs) | 2.28e8 | 2.37e8 | 2.26e8 | 2.17e8 | at most 2.2e8 (own row, listed) |
-| `chain.chain_seconds` (s, one thread) | 2209 | 2284 | 2142 | 1980 | recorded |
-| s11: `s11.s11_db` (dB) | -17.6 | -13.9 | -13.9 | -18.8 | at most -7 |
-| `s11.supply_ua`, idle at bias code 10 (µA) | 285.7 | 240.8 | 297.0 | 351.1 | (plan 330 at tt) |
-| det_offset, bb_offset, bb_offset_20 (cells' own rows, mV) | 1.583, 0.327, 0.238 | | | | 1.67, 0.5, 0.5 |
+| `chain.rise_us`, `chain.fall_us` (µs) | 0.18, 0.54 | 0.17, 0.67 | 0.18, 0.68 | 0.19, 0.39 | (budget 2) |
+| `chain.eye_margin_mv` (mV) | 2.16 | 2.15 | 2.21 | 2.18 | |
+| `chain.lna_ua` (µA, trimmed bias) | 203.6 | 194.2 | 241.3 | 210.6 | |
+| chain_cost: `chain.mosfet_points` (173 MOSFETs) | 1.91e8 | 1.99e8 | 1.89e8 | 1.83e8 | at most 2.2e8 (own row) |
+| `chain.time_points` | 1.105e6 | 1.150e6 | 1.091e6 | 1.055e6 | |
+| `chain.chain_seconds` (s, one thread) | 1778 | 1836 | 1685 | 1698 | recorded |
+| s11: `s11.s11_db` (dB) | -17.5 | -13.9 | -13.9 | -18.8 | at most -7 |
+| rf_stability: `rf_stab.mu_min`, 60 Ω of substrate | 1.023 | 1.013 | 1.011 | 1.026 | at least 1 |
+| rf_stability_high: `rf_stab.mu_min_high`, 6.7 kΩ of substrate | 1.023 | 1.011 | 1.010 | 1.026 | at least 1 (own row) |
+| bias_loop: `bias_loop.loop_gain_db` (dB) | -8.80 | -8.82 | -8.91 | -8.73 | at most -3 |
+| startup_supply: `startup.supply_us` (µs) | 0 | 0 | 0 | 0 | at most 10 |
+| startup_enable: `startup.enable_us` (µs) | 1.56 | 1.85 | 1.52 | 1.30 | at most 10 |
+| startup_dout: `startup.dout_peak_v` (V) | 1.6e-6 | 2.8e-7 | 6.6e-7 | 3.7e-5 | at most 0.17 (own row) |
+| standby_current: `startup.standby_ua` (µA) | 0.007 | 0.004 | 0.010 | 0.350 | at most 1 (own row) |
+| det_decay: `det_cw.decay_us` (µs) | 0.245 | 0.261 | 0.290 | 0.230 | at most 0.3 (own row) |
+| dac_step: `cmp_dc.step_mv` (mV) | 0.1952 | 0.1945 | 0.1982 | 0.1947 | at most 0.2 (own row) |
+| dac_low, dac_high: `cmp_dc.dac_low_mv`, `dac_high_mv` (mV) | -6.16, 6.14 | -6.13, 6.12 | -6.26, 6.23 | -6.15, 6.12 | beyond ±6 (own rows) |
+| cmp_hyst_min, cmp_hyst_max: `cmp_dc.hyst_*_mv` (mV) | 0.259, 0.260 | 0.246, 0.247 | 0.254, 0.255 | 0.268, 0.269 | 0.2 to 0.35 (own rows) |
+| cmp_edges_min, cmp_edges_max: `cmp_dc.edges_*` | 1, 1 | 1, 1 | 1, 1 | 1, 1 | exactly 1 (own rows) |
+| threshold_trimmed: `threshold.error_mv` at 27 °C, worst of 20 (mV) | 0.198 | 0.202 | | 0.205 | at most 0.5 |
+| threshold_temperature: `threshold.error_mv` at 0 and 70 °C, worst of 40 (mV) | 0.689 | 0.267 | | 0.239 | at most 1.0 |
+| threshold_untrimmed: `threshold.untrimmed_mv`, worst of 20 (mV) | 0.93 | 0.96 | | 0.89 | recorded |
+| threshold_ss_1v9_70c: `threshold.error_mv` at 1.9 V and 70 °C, worst of 20 (mV) | | | 0.177 | | at most 0.5 (own row) |
+| bias_trimmed: `bias.error_pct` (%) | 0.13 | 2.66 | | 1.80 | at most 5 |
 
-Every other row of `signoff/jorwen.toml` was met in that run. The tables below are those of
-commit 740afd5, the design before these changes.
+At ff and 1.9 V and 0 °C, cmp_dc gives one edge at each crossing, a hysteresis of 0.265 to
+0.266 mV and a DAC range of -6.04 to 6.02 mV, and at ss there a range of -6.08 to 6.05 mV. The
+threshold rows run at tt, ss_cold and ff_hot only, as the locked rows say. The 0.689 mV of
+threshold_temperature is one sample at tt and 70 °C, and the other 119 readings are at most
+0.267 mV; that sample stays on the pending list against the plan's drift budget of 0.35 mV.
+Before the drawn cells were merged, the chain had 206 MOSFETs and cost 2.17e8 to 2.37e8
+MOSFET-points (clean-clone run of commit 6b264ca).
 
-The figures below come from `.ci/run` (`make test`) in a clean clone of commit 740afd5 on
-2026-12-22, with an empty HOME and a copy of the shared documents beside it. `signoff run
-signoff/jorwen.toml` ended SIGNOFF PASS, with every row met and both planted faults caught.
-rf_fet ended SIGNOFF PASS, and det_pair and bb_pair SIGNOFF OPEN on their listed rows. Each figure is the worst
-value of its run, from the bench named in the last column. The three drawn cells (rf_fet,
-det_pair and bb_pair) are simulated from their extracted netlists, with capacitance only, and
-the rest of the macro from its schematic with junction areas and estimated wire loads between
-blocks. The limits are the specification's. The four chain runs shared 8 cores with the 180
-threshold runs. `s11` runs at the nominal bias code 10 without a trim, so its stage current
-follows the corner (197 to 347 µA), while `chain` trims first. The threshold and bias rows run at
-tt, ss_cold and ff_hot only, as the locked rows say.
+The cells' own configurations judge one row each on the drawn cell alone, from signoff's
+per-finger extraction, at tt (a mismatch row) or at the four corners, in the same run.
 
-| Figure | tt | ss_cold | ss_hot | ff_hot | Limit | Run |
-|---|---|---|---|---|---|---|
-| ook_typical, ook_corners: `chain.bit_errors` | 0 | 0 | 0 | 0 | 0 | `chain` |
-| power: `chain.supply_uw` (µW) | 686 | 571 | 683 | 858 | 900 at tt | `chain` |
-| `chain.rise_us`, `chain.fall_us` (µs) | 0.24, 0.80 | 0.26, 0.94 | 0.26, 0.85 | 0.23, 0.66 | (budget 2) | `chain` |
-| `chain.eye_margin_mv` (mV) | 1.97 | 1.88 | 1.98 | 2.02 | | `chain` |
-| `chain.lna_ua` (µA, trimmed bias) | 250 | 220 | 262 | 301 | (design 250 at 27 °C) | `chain` |
-| `chain.detected_mv`, end of the first four 1s (mV) | 8.87 | 9.54 | 8.86 | 7.97 | | `chain` |
-| `chain.chain_seconds` (s, one thread) | 1652 | 1637 | 1593 | 1566 | (budget 1620, listed) | `chain` |
-| s11: `s11.s11_db` (dB) | -20.0 | -15.6 | -15.4 | -20.0 | at most -7 | `s11` |
-| rf_stability: `rf_stab.mu_min` | 1.031 | 1.027 | 1.026 | 1.036 | at least 1 | `rf_stab` |
-| bias_loop: `bias_loop.loop_gain_db` (dB) | -8.80 | -8.82 | -8.91 | -8.73 | at most -3 | `bias_loop` |
-| startup_supply: `startup.supply_us` (µs) | 0 | 0.33 | 0 | 0 | at most 10 | `startup` |
-| startup_enable: `startup.enable_us` (µs) | 2.34 | 2.77 | 2.42 | 1.93 | at most 10 | `startup` |
-| startup_dout: `startup.dout_peak_v` (V) | 5e-7 | 3e-7 | 7e-7 | 4e-5 | under 0.17 (own row) | `startup` |
-| `startup.dout_ramp_peak_v` (V, during the ramp) | 0.051 | 0.004 | 0.034 | 0.291 | recorded | `startup` |
-| threshold_trimmed: `threshold.error_mv` at 27 °C, worst of 20 | 0.18 | 0.15 | | 0.19 | at most 0.5 | `threshold` |
-| threshold_temperature: `threshold.error_mv` at 0 and 70 °C, worst of 40 | 0.21 | 0.23 | | 0.27 | at most 1.0 | `threshold` |
-| threshold_untrimmed: `threshold.untrimmed_mv`, worst of 20 | 1.36 | 1.39 | | 1.31 | recorded | `threshold` |
-| bias_trimmed: `bias.error_pct` (%) | 0.13 | 2.66 | | 1.80 | at most 5 | `bias` |
+| Row | Figure | Worst | Where | Limit |
+|---|---|---|---|---|
+| rf_fet: pair_gm | `rf_fet_gm.gm_ms` (mS) | 2.732 | ff_hot | at least 2.7 |
+| det_pair: det_offset | `det_match.offset_mv`, sigma of 100 samples (mV) | 1.583 | tt | at most 1.67 |
+| bb_pair: bb_offset | `bb_offset.offset_mv`, sigma of 100 samples (mV) | 0.327 | tt | at most 0.5 |
+| bb_pair: bb_offset_20 | the same on 20 samples (mV) | 0.238 | tt | at most 0.5 |
 
-The cells' own configurations judge one row each on the drawn cell alone, from its extracted
-netlist at tt (a mismatch row) or at the four corners.
-
-| Row | Figure | tt | ss_cold | ss_hot | ff_hot | Limit |
-|---|---|---|---|---|---|---|
-| rf_fet: pair_gm | `rf_fet_gm.gm_ms` (mS) | 3.51 | 3.81 | 3.43 | 3.24 | at least 2.7 |
-| det_pair: det_offset | `det_match.offset_mv`, sigma of 100 samples (mV) | 2.71 | | | | at most 1.67 (missed, listed) |
-| bb_pair: bb_offset | `bb_offset.offset_mv`, sigma of 100 samples (mV) | 0.451 | | | | at most 0.5 |
-| bb_pair: bb_offset_20 | the same on 20 samples (mV) | 0.511 | | | | at most 0.5 (missed, listed) |
-
-The whole `.ci/run` took 31 minutes of wall time and 171 core-minutes of user CPU time on 8
-cores (`/usr/bin/time`, 10235 s), against a budget of 180 core-minutes. The chain runs took
-107 of those, the 180 threshold runs 35, and the model bench about 10 at the four corners and
-as much again under its planted fault. The same work has run at different speeds on this
-machine: the clean-clone runs of commits 371627f and cac8572 gave the same figures in 153 and
-149 core-minutes, with the chain at 1538 to 1666 s and 1319 to 1441 s a corner. A machine of 2
-cores was not tried. From the CPU time of the slowest run it should take about 90 minutes
-there, within CI's 120.
+On the merged bb_pair, the same bench gave 0.372 mV on 100 samples and 0.477 mV on 20 (a
+copy of `signoff/bb_pair.toml` that names the merged netlist, outside CI).
 
 Capacitance is the only parasitic extracted. With resistance extracted as well (a private run
-at tt, not in CI), the gain from the matched port voltage to rf_load fell from 23.1 to 21.9 dB,
-1.1 dB of it in the 12 µm poly gates of rf_fet, so the detector sees about 1.2 dB less carrier
-than the rows assume.
+at tt on an earlier design, not in CI), the gain from the matched port voltage to rf_load fell
+from 23.1 to 21.9 dB, 1.1 dB of it in the 12 µm poly gates of rf_fet.
 
 Rows that are not met or not built yet are listed in `signoff/pending`.
 
@@ -117,7 +100,7 @@ Rows that are not met or not built yet are listed in `signoff/pending`.
 
 The Python model (`jorwen/model.py`) follows the carrier through the blocks with the symbols
 of the datasheet, and the `model` bench (`python3 -m jorwen.model_bench`) takes every block
-figure at the row's corner from the same netlists that the rows judge, drawn cells extracted.
+figure at the row's corner from the same netlists that the rows judge, drawn cells merged.
 On one trimmed die it measures the rising trip and the hysteresis at the corner, the RF gain
 from the port EMF to the detector's drain (AC, with the off-core network), the baseband gain and
 pole (AC through the test pins), the noise at the baseband outputs (`.noise` at the operating
@@ -125,26 +108,25 @@ point with no carrier, an estimate) and ref − det of the whole macro after a C
 -40 dBm with a fixed step of 1/24 of the carrier cycle. A second deck fits the detector's curve
 and its decay on the detector's own baseband load. The error rate is taken over the 19 bits of
 the pattern with the residue of the bits before each one, at the worst of both edges of the
-trimmed window (2.5 ± 1.0 mV) and the measured trip.
+trimmed window (2.5 ± 1.0 mV) and the measured trip. The figures come from the same
+clean-clone run.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | Limit |
 |---|---|---|---|---|---|
-| ber: `model.ber` at -40 dBm | 1.8e-211 | 6.5e-253 | 3.8e-204 | 3.6e-173 | at most 1e-3 |
-| ber_45dbm: `model.ber_45dbm` (stretch) | 0.158 | 1.1e-19 | 0.157 | 0.474 | 1e-3, gates nothing |
-| model_agreement: `model.agreement_db` (dB) | 0.032 | 0.011 | 0.007 | 0.078 | at most 1.5 |
-| `model.sensitivity_dbm` at a rate of 1e-3 (dBm) | -44.74 | -45.26 | -44.84 | -44.12 | |
-| `model.noise_uv` at the baseband input (µV rms, estimate) | 37.5 | 34.4 | 38.5 | 41.1 | |
-| `model.zero_margin_sigma`, `model.one_margin_sigma` | 31.0, 236 | 33.9, 291 | 30.4, 239 | 28.0, 184 | |
-| `model.decay_us` (µs) | 0.41 | 0.44 | 0.41 | 0.38 | |
+| ber: `model.ber` at -40 dBm | below 1e-12 | below 1e-12 | below 1e-12 | below 1e-12 | at most 1e-3 |
+| ber_45dbm: `model.ber_45dbm` (stretch) | 0.43 | below 1e-12 | below 1e-12 | 0.47 | 1e-3, gates nothing |
+| model_agreement: `model.agreement_db` (dB) | 0.20 | 0.03 | 0.12 | 0.40 | at most 1.5 |
+| `model.sensitivity_dbm` at a rate of 1e-3 (dBm) | -44.53 | -45.46 | -45.34 | -43.15 | |
+| `model.noise_uv` at the baseband input (µV rms, estimate) | 31.5 | 28.6 | 32.0 | 35.1 | |
+| `model.zero_margin_sigma`, `model.one_margin_sigma` | 39.7, 263 | 44.1, 365 | 38.8, 319 | 35.5, 164 | |
+| `model.decay_us` (µs) | 0.27 | 0.29 | 0.31 | 0.24 | |
+| `model.bb_gain_db`, `model.bb_pole_khz` | 22.8, 764 | 22.9, 661 | 24.1, 648 | 22.5, 902 | |
 
-These come from the same clean-clone run, and `signoff sim signoff/jorwen.toml model` at each
-corner on commit b464a87 gave the same figures. The
-planted fault `tests/faults/det_bias_diode_wide.patch` draws the detector's gate-bias diode ten
-times too wide; on the patched copy the decay grew from 0.41 to 2.5 µs at tt and `model.ber`
-read 0.16 to 0.21 at the four corners (`signoff run --only faults` in a clean clone, stopped
-after its patched runs). The clean-clone run caught it. The -45 dBm row lacks 0.88 dB of input power at ff_hot, 0.26 dB at tt
-and 0.16 dB at ss_hot: the model's ref − det there is 2.96, 3.40 and 3.48 mV against the
-window's upper edge of 3.5 mV.
+The planted fault `tests/faults/det_coupling_cap_short.patch` moves `model.ber`, and the
+clean-clone run caught it. The wide gate-bias diode of `tests/faults/det_bias_diode_wide.patch`
+no longer moves `ber` at 0.6 µA of gate bias and is a listed miss there, and the same patch is
+caught by `det_decay`. The -45 dBm row misses at tt and ff_hot, where the model's ref − det is
+under the 2.5 ± 1.0 mV window's upper edge.
 
 With BSIM4's transient non-quasi-static mode set on MD and MR, `det_cw` reads 4.6 to 6.9 dB more
 detected amplitude ([doc/nqs_check.rst](doc/nqs_check.rst)). Every row uses the quasi-static
@@ -155,24 +137,30 @@ figure, the lower one, and the datasheet gives the difference as the model's unc
 The core cells are drawn by the Magic scripts in `layout/` from the kit's device generators, and
 `make layout` writes them to `build/layout/`. Every cell is DRC clean in the kit's KLayout deck
 and in Magic's full rules, and matches its schematic in LVS (Magic and netgen), in its own
-configuration `signoff/CELL.toml`. The figures come from the same clean-clone run.
+configuration `signoff/CELL.toml`, which simulates signoff's per-finger extraction. The macro's
+benches simulate the merged extraction that `make extract` writes to `build/extract/`: each
+group of parallel fingers is one device with `m` and `mult` equal to its finger count and the
+summed junction areas, and shorted dummies are dropped. The figures come from the clean-clone
+run of commit 8fd6b6c.
 
-| Cell | Size (µm) | Extracted devices | Wiring capacitance (fF) | Picture |
-|---|---|---|---|---|
-| rf_fet | 6.54 × 13.99 | 8 | 22.6 | [doc/layout_rf_fet.png](doc/layout_rf_fet.png) |
-| det_pair | 18.22 × 9.62 | 6 | 17.9 | [doc/layout_det_pair.png](doc/layout_det_pair.png) |
-| bb_pair | 17.93 × 299.73 | 20 | 1312.4 | [doc/layout_bb_pair.png](doc/layout_bb_pair.png) (centre of the array) |
+| Cell | Size (µm) | Area (µm²) | Devices per finger | Devices merged | Wiring capacitance (fF) | Picture |
+|---|---|---|---|---|---|---|
+| rf_fet | 10.15 × 17.6 | 178.6 | 8 | 2 | 61.1 | [doc/layout_rf_fet.png](doc/layout_rf_fet.png) |
+| det_pair | 18.22 × 9.62 | 175.3 | 6 | 2 | 17.9 | [doc/layout_det_pair.png](doc/layout_det_pair.png) |
+| bb_pair | 17.93 × 299.73 | 5374.2 | 20 | 2 | 1312.4 | [doc/layout_bb_pair.png](doc/layout_bb_pair.png) (centre of the array) |
 
 ![rf_fet](doc/layout_rf_fet.png) ![det_pair](doc/layout_det_pair.png) ![bb_pair, centre of the array](doc/layout_bb_pair.png)
 
 rf_fet holds M1 as 4 fingers of 12/0.15 µm and M2 as 4 fingers of 6/0.15 µm, each device in
-its own substrate ring, with the gates contacted at both ends. det_pair interdigitates MD and MR
+its own ring, with the gates contacted at both ends, all in a p-well isolated by a 9.35 × 16.8 µm
+deep n-well whose n-well ring is the pin dnw (tied to vdd in rf_stage). Its p-well is tapped to
+vss_rf, so LVS keeps vss_rf a net apart from the substrate. det_pair interdigitates MD and MR
 (2 fingers of 7.2/1.8 µm each) as D R R D about one centroid, with a grounded dummy at each end.
 bb_pair is a two-dimensional common-centroid array, ABBAABBA over BAABBAAB, of 144/0.5 µm
 fingers with their gates strapped at both ends, a dummy at each row end and an n-tap guard ring
-on the pair's well. Its outline is 16.7 to 1. A 4 to 1 outline of the same gate area would need
-about 19 fingers a side, 22 more devices in the extracted chain, which the chain's budget of
-2.2e8 MOSFET-points does not allow.
+on the pair's well. Its outline is 16.7 to 1, chosen when every drawn finger was a device in
+the chain. With the merged extraction a finger no longer costs simulation time, so the array
+can be redrawn nearer square.
 
 ## Pins
 
@@ -228,12 +216,13 @@ failed is on the pending list.
 | Command | What it does |
 |---|---|
 | `make demo` | installs the Python packages, trims one die and runs the chain at typical, and prints the codes and the recovered bits (about 30 minutes) |
-| `make test` | what CI runs: the unit tests, then `signoff run` on each configuration in `signoff/`, then `signoff/pending` |
+| `make test` | what CI runs: the unit tests, then `signoff run` on every configuration in `signoff/` side by side (each log in `build/runs/`), then `signoff/pending` |
 | `signoff sim signoff/jorwen.toml BENCH --corner tt` | one bench at one corner while designing |
 | `make layout` | draws rf_fet, det_pair and bb_pair with Magic into `build/layout/` (`make test` does this first) |
+| `make extract` | extracts the drawn cells with Magic, merges their parallel fingers into `build/extract/CELL.spice`, checks them against the per-finger netlist, and writes the device map and `probes.inc` that the benches read |
 | `make pictures` | redraws the layout pictures `doc/layout_*.png` with KLayout |
 | `make step-check` | compares the chain's time-step setting with fixed steps and writes [doc/step_check.rst](doc/step_check.rst) (about 7 minutes) |
-| `make crossings` | runs each block's bench at the crossings of the supply, temperature and passive ranges and writes [doc/crossings.rst](doc/crossings.rst) |
+| `make crossings` | runs each block's bench at the crossings of the supply, temperature and passive ranges, four at a time by default (`CROSSINGS_JOBS`), and writes [doc/crossings.rst](doc/crossings.rst) (about 20 minutes with `CROSSINGS_JOBS=5`) |
 | `make chain-mismatch` | runs the chain on three fixed mismatch seeds at tt and at ss_cold and writes [doc/chain_mismatch.rst](doc/chain_mismatch.rst) (about 30 minutes on 8 cores) |
 | `make bias-shift` | records the trip before and after the bias trim on the 20 samples at ss_cold and ff_hot in [doc/bias_shift.rst](doc/bias_shift.rst) |
 | `make overload` | runs the chain at -30, -20 and -10 dBm at tt, ss_cold and ff_hot, and at -40 dBm at tt, and writes [doc/overload.rst](doc/overload.rst) (about 100 minutes on 4 cores) |
