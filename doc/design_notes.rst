@@ -655,6 +655,13 @@ Chain count with the merged core
    finger, in a copy of ``signoff/bb_pair.toml`` that names the merged netlist. A sigma from
    100 samples has a standard error of about 7 %.
 
+Whole run with the merged core
+   The clean-clone ``.ci/run`` of commit 8fd6b6c, with the configurations side by side, took 36
+   minutes and 197 core-minutes. The chain had 173 MOSFETs and cost 1.83e8 to 1.99e8
+   MOSFET-points in 1685 to 1836 s a corner, and every row of ``signoff/jorwen.toml`` was met.
+   ``make crossings`` on the design of commit 8d332e0 met every row and budget at the six
+   crossings.
+
 Trailing comments on extracted capacitors
    Once rf_fet sat in a deep n-well, Magic wrote its well-to-substrate capacitor with a
    trailing ``$ **FLOATING``, which the name cleaning turned into stray tokens. Inline
