@@ -29,64 +29,47 @@ vp2 out 0 dc 0 ac 1 portnum 2 z0 50
 .control
 * mu_min and its 20 GHz figures on the low estimate of the path between the grounds (60 ohm
 * of substrate), then the same, named _high, on the high estimate (6.7 kOhm)
-alterparam ground_estimate = 0
-reset
-sp dec 100 0.1g 20g
+foreach estimate 0 1
+  alterparam ground_estimate = $estimate
+  reset
+  sp dec 100 0.1g 20g
 
-* Edwards-Sinsky mu
-let delta = s_1_1 * s_2_2 - s_1_2 * s_2_1
-let s11_conj = real(s_1_1) - j(imag(s_1_1))
-let mu = (1 - mag(s_1_1)^2) / (mag(s_2_2 - delta * s11_conj) + mag(s_1_2 * s_2_1))
+  * Edwards-Sinsky mu
+  let delta = s_1_1 * s_2_2 - s_1_2 * s_2_1
+  let s11_conj = real(s_1_1) - j(imag(s_1_1))
+  let mu = (1 - mag(s_1_1)^2) / (mag(s_2_2 - delta * s11_conj) + mag(s_1_2 * s_2_1))
 
-* find the least mu to 10 GHz and to 20 GHz
-let mu_real = real(mu)
-let points = length(mu_real)
-let index = 0
-let least = 0
-let least_20 = 0
-while index < points
-  if real(frequency[index]) < 10.001e9
-    if mu_real[index] < mu_real[least]
-      let least = index
+  * find the least mu to 10 GHz and to 20 GHz
+  let mu_real = real(mu)
+  let points = length(mu_real)
+  let index = 0
+  let least = 0
+  let least_20 = 0
+  while index < points
+    if real(frequency[index]) < 10.001e9
+      if mu_real[index] < mu_real[least]
+        let least = index
+      end
     end
-  end
-  if mu_real[index] < mu_real[least_20]
-    let least_20 = index
-  end
-  let index = index + 1
-end
-let mu_min = mu_real[least]
-let mu_min_ghz = real(frequency[least]) / 1e9
-let mu_min_20ghz = mu_real[least_20]
-let mu_min_20ghz_at = real(frequency[least_20]) / 1e9
-print mu_min mu_min_ghz mu_min_20ghz mu_min_20ghz_at
-
-alterparam ground_estimate = 1
-reset
-sp dec 100 0.1g 20g
-let delta = s_1_1 * s_2_2 - s_1_2 * s_2_1
-let s11_conj = real(s_1_1) - j(imag(s_1_1))
-let mu = (1 - mag(s_1_1)^2) / (mag(s_2_2 - delta * s11_conj) + mag(s_1_2 * s_2_1))
-let mu_real = real(mu)
-let points = length(mu_real)
-let index = 0
-let least = 0
-let least_20 = 0
-while index < points
-  if real(frequency[index]) < 10.001e9
-    if mu_real[index] < mu_real[least]
-      let least = index
+    if mu_real[index] < mu_real[least_20]
+      let least_20 = index
     end
+    let index = index + 1
   end
-  if mu_real[index] < mu_real[least_20]
-    let least_20 = index
+
+  if $estimate = 0
+    let mu_min = mu_real[least]
+    let mu_min_ghz = real(frequency[least]) / 1e9
+    let mu_min_20ghz = mu_real[least_20]
+    let mu_min_20ghz_at = real(frequency[least_20]) / 1e9
+    print mu_min mu_min_ghz mu_min_20ghz mu_min_20ghz_at
+  else
+    let mu_min_high = mu_real[least]
+    let mu_min_high_ghz = real(frequency[least]) / 1e9
+    let mu_min_high_20ghz = mu_real[least_20]
+    let mu_min_high_20ghz_at = real(frequency[least_20]) / 1e9
+    print mu_min_high mu_min_high_ghz mu_min_high_20ghz mu_min_high_20ghz_at
   end
-  let index = index + 1
 end
-let mu_min_high = mu_real[least]
-let mu_min_high_ghz = real(frequency[least]) / 1e9
-let mu_min_high_20ghz = mu_real[least_20]
-let mu_min_high_20ghz_at = real(frequency[least_20]) / 1e9
-print mu_min_high mu_min_high_ghz mu_min_high_20ghz mu_min_high_20ghz_at
 .endc
 .end

@@ -35,6 +35,9 @@ vdd line, with the macro enabled and idle at its nominal codes, and writes
 `block_currents.rst <block_currents.rst>`_. A current sourced by the bias generator is
 counted with the block that it feeds, and the RF stage's drain current through the
 off-core load coil with the RF stage. The budgets are those of the plan at 1.8 V, typical.
+The table is that of the design before the baseband's common-mode bleed and nfet test
+switches, the steering pfets and the deep n-well, and was not rerun on them. The chain of the
+clean-clone run of commit 8fd6b6c drew 519 µW at tt and 585 µW at ff_hot while receiving.
 
 =============================================== ========= ========= ==========
 Block                                           tt (µA)   ff_hot    Budget (µA)

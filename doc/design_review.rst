@@ -284,8 +284,8 @@ netlist) belong to work that is not built yet.
        of substrate to vss's taps (``die_ground`` in ``spice/offcore.spice``).
      - LVS of rf_fet keeps vss a net of its own (``signoff run signoff/rf_fet.toml``).
        ``rf_stab`` at every corner at both estimates, rows ``rf_stability`` (low estimate)
-       and ``rf_stability_high``: mu at least 1.0099 (ss_hot, high estimate, ``signoff sim``),
-       and at least 1.0113 at the five crossings. s11 and the gain budget hold with the path.
+       and ``rf_stability_high``: mu at least 1.010 (ss_hot, high estimate, clean-clone run of
+       commit 8fd6b6c), and at least 1.0106 at the six crossings (``make crossings``). s11 and the gain budget hold with the path.
    * - A3
      - The benches probe MD's fingers by the names that signoff's per-finger extraction
        gives (x0 and x5), which a merged extraction does not keep.

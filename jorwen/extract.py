@@ -52,7 +52,7 @@ class Device:
         self.model = model
         self.parameters = parameters
 
-    def number(self, key, default=None):
+    def value(self, key, default=None):
         value = self.parameters.get(key, default)
         if value is None:
             raise ExtractError(f"{self.name} has no {key}")
@@ -66,7 +66,7 @@ class Device:
     def key(self, rename=lambda net: net):
         """Fingers in parallel share a key whichever way round their channel is drawn."""
         ends = tuple(sorted((rename(self.drain), rename(self.source))))
-        return (self.model, round(self.number("w"), 4), round(self.number("l"), 4),
+        return (self.model, round(self.value("w"), 4), round(self.value("l"), 4),
                 rename(self.gate), rename(self.body), ends)
 
 
@@ -157,10 +157,10 @@ def finger_groups(netlist):
                                                  "perimeter": defaultdict(float)})
         group["count"] += fingers
         group["mult"] += round(device.parameters.get("mult", 1))
-        group["area"][device.drain] += device.number("ad") * fingers
-        group["area"][device.source] += device.number("as") * fingers
-        group["perimeter"][device.drain] += device.number("pd") * fingers
-        group["perimeter"][device.source] += device.number("ps") * fingers
+        group["area"][device.drain] += device.value("ad") * fingers
+        group["area"][device.source] += device.value("as") * fingers
+        group["perimeter"][device.drain] += device.value("pd") * fingers
+        group["perimeter"][device.source] += device.value("ps") * fingers
     return groups
 
 
@@ -184,7 +184,7 @@ def merge(fingers, merged):
             raise ExtractError(f"{device.name} has its channel ends on one net")
         shares = " ".join(f"{key}={value / count:.6g}" for key, value in ends.items())
         lines.append(f"{device.name} {device.drain} {device.gate} {device.source} {device.body} "
-                     f"{device.model} w={device.number('w'):.6g} l={device.number('l'):.6g} "
+                     f"{device.model} w={device.value('w'):.6g} l={device.value('l'):.6g} "
                      f"m={count} mult={count} {shares}")
     return lines
 
