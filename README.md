@@ -34,7 +34,8 @@ The figures below come from `.ci/run` (`make test`) in a clean clone of commit 8
 8 cores, against a budget of 60 minutes and 300 core-minutes, with the four configurations run
 side by side. `signoff run signoff/jorwen.toml` met all 32 rows and ended SIGNOFF OPEN on one
 listed miss, the planted wide gate-bias diode against `ber`; the same patch against `det_decay`
-was caught. rf_fet, det_pair and bb_pair ended SIGNOFF PASS. The three drawn cells are simulated
+was caught. A second clean-clone run, of commit a646d71 (rf_stab's two estimates swept in one
+loop, with the same figures), ended the same in 36 minutes and 192 core-minutes (11530 s). rf_fet, det_pair and bb_pair ended SIGNOFF PASS. The three drawn cells are simulated
 from their merged extraction, with capacitance only, and thr_dac, the comparator and bias_gen
 from their schematics with junction areas and estimated wire loads, so signoff labels the
 macro's rows "on the schematic". Each figure is the worst of its run, from the bench in the
