@@ -714,9 +714,15 @@ DAC step over the corners
    fingers the step is 0.1982 mV at ss_hot and at most 0.1970 mV elsewhere (``cmp_dc``).
 
 Threshold drift on one sample
-   On the merged design (commit 8d332e0) threshold_temperature reads 0.689 mV on sample 15 at tt
-   and 70 C, and at most 0.267 mV on the other 119 readings. On that die the baseband outputs
-   move by under 1 mV at a fixed 2.4 mV input between 27 and 70 C, which is about 0.05 mV at the
-   input, so the shift lies in the comparator or the DAC. The cause is not found yet, and the
-   case is listed.
+   On the merged design (commit 8d332e0) threshold_temperature read 0.689 mV on sample 15 at tt
+   and 70 C, and at most 0.267 mV on the other 119 readings. The baseband outputs of that die
+   moved by under 1 mV between 27 and 70 C at a fixed input, so the pair was not the cause. The
+   log of trial 26 showed that ngspice's operating point had failed and fallen back to a
+   transient one, which starts the die as from power-up. The comparator's hold timer then
+   held dout low through the whole 2 us trial, and the search read a 0 above the trip. The
+   tester now reads ngspice's "Transient op started" line and runs such a trial again with its
+   start level held for 30 us, past the 20 us hold, before the ramp. The same holds for the
+   current trial. On 20 samples at tt and 70 C the worst error is now 0.142 mV, with sample
+   15's trial 26 run again that way (``signoff sim threshold --corner tt --at temp=70
+   --samples 20``).
 

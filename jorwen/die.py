@@ -68,6 +68,7 @@ class Trial:
     plot: str
     time: np.ndarray
     vectors: dict
+    transient_op: bool = False
 
 
 def kit_header(corner="tt", seed=None, res="typical", cap="typical"):
@@ -221,4 +222,4 @@ class NgspiceDie:
         if "ref" in vectors and "det" in vectors:
             vectors["gate_diff"] = vectors["ref"] - vectors["det"]
         return Trial(result["ok"], result["errors"], result["temperature"], result["plot"],
-                     time, vectors)
+                     time, vectors, result.get("transient_op", False))

@@ -33,6 +33,7 @@ _TEMP_LINE = re.compile(r"Doing analysis at TEMP = ([-+0-9.eE]+)")
 _ERROR_LINE = re.compile(r"error|abort|too small|singular|not converge", re.IGNORECASE)
 _PERCENT = re.compile(r"([0-9.]+)%")
 _NOTICE_LINE = re.compile(r"stderr (Warning|Note)\b")
+_TRANSIENT_OP = re.compile(r"Transient op started")
 
 _library = None
 
@@ -152,5 +153,6 @@ class Session:
             "errors": errors,
             "temperature": temperatures[-1] if temperatures else math.nan,
             "plot": self.current_plot(),
+            "transient_op": any(_TRANSIENT_OP.search(line) for line in output),
             "output": output,
         }

@@ -39,6 +39,10 @@ TRIAL_STOP = HOLD_LOW + RAMP + SETTLE
 # A level within microvolts of the trip can leave dout between the logic levels after the short
 # settling, so such a trial is run once more with this settling before it fails the die.
 LONG_SETTLE = 8e-6
+# When ngspice's operating point fails it falls back to a transient one, which starts the die as
+# from power-up with the comparator's hold timer charged and dout held low for up to 20 us. Such a
+# trial is run again holding its start level this long, so dout is released before the ramp.
+POWER_UP_SETTLE = 30e-6
 TRIAL_STEP = 0.2e-6
 CURRENT_STOP = 1e-6
 
@@ -51,6 +55,10 @@ class TrimError(RuntimeError):
 
 class UnsettledError(TrimError):
     """dout ended the trial between the logic levels."""
+
+
+class OperatingPointError(TrimError):
+    """The trial started from ngspice's transient operating point."""
 
 
 @dataclasses.dataclass
@@ -102,11 +110,15 @@ class Tester:
 
     # trial validity
 
-    def run(self, stop, step):
+    def run(self, stop, step, power_up=False):
+        """Run one trial; power_up accepts a start from ngspice's transient operating point."""
         self.trials += 1
         trial = self.die.tran(stop, step=step, max_step=step)
         if not trial.ok:
             raise TrimError(f"trial {self.trials}: simulation failed: {' | '.join(trial.errors)[:300]}")
+        if trial.transient_op and not power_up:
+            raise OperatingPointError(f"trial {self.trials}: the operating point fell back to a "
+                                      "transient one")
         if not math.isfinite(trial.temperature) or abs(trial.temperature - self.temperature) > 0.01:
             raise TrimError(f"trial {self.trials}: analysis ran at {trial.temperature} C, "
                             f"not {self.temperature} C")
@@ -176,17 +188,24 @@ class Tester:
         if key not in self.known:
             try:
                 self.known[key] = self.settled_trial(start_mv, level_mv, SETTLE)
+            except OperatingPointError as error:
+                self.report(f"  {error}; running it again holding the start level for "
+                            f"{POWER_UP_SETTLE * 1e6:.0f} us")
+                self.known[key] = self.settled_trial(start_mv, level_mv, SETTLE, POWER_UP_SETTLE)
             except UnsettledError as error:
                 self.report(f"  {error}; running it again with {LONG_SETTLE * 1e6:.0f} us of settling")
                 self.known[key] = self.settled_trial(start_mv, level_mv, LONG_SETTLE)
         return self.known[key]
 
-    def settled_trial(self, start_mv, level_mv, settle):
+    def settled_trial(self, start_mv, level_mv, settle, hold=None):
+        """One trial; a hold given accepts a start from the transient operating point."""
         start, level = start_mv * 1e-3, level_mv * 1e-3
-        stop = HOLD_LOW + RAMP + settle
-        self.die.set_test_input([(0.0, start), (HOLD_LOW, start), (HOLD_LOW + RAMP, level),
+        power_up = hold is not None
+        hold = hold if power_up else HOLD_LOW
+        stop = hold + RAMP + settle
+        self.die.set_test_input([(0.0, start), (hold, start), (hold + RAMP, level),
                                  (stop, level)])
-        trial = self.run(stop, TRIAL_STEP)
+        trial = self.run(stop, TRIAL_STEP, power_up=power_up)
         return self.read_dout(trial), self.read_gates(trial)
 
     def rising_trial(self, level_mv):
@@ -198,8 +217,14 @@ class Tester:
         return self.input_trial(start_mv, level_mv)
 
     def current_trial(self):
-        trial = self.run(CURRENT_STOP, TRIAL_STEP)
-        samples = self.vector(trial, "monitor")[len(trial.time) // 2:]
+        try:
+            trial = self.run(CURRENT_STOP, TRIAL_STEP)
+            start = 0.5 * CURRENT_STOP
+        except OperatingPointError as error:
+            self.report(f"  {error}; running it again for {POWER_UP_SETTLE * 1e6:.0f} us more")
+            trial = self.run(POWER_UP_SETTLE + CURRENT_STOP, TRIAL_STEP, power_up=True)
+            start = POWER_UP_SETTLE + 0.5 * CURRENT_STOP
+        samples = self.vector(trial, "monitor")[trial.time >= start]
         current = float(np.mean(samples)) * 1e6
         low, high = MONITOR_RANGE_UA
         if not math.isfinite(current):

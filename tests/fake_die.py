@@ -69,6 +69,14 @@ class FakeDie:
         plot = f"tran{self.count}"
         temperature = self.temperature
         ok, errors = True, []
+        transient_op = False
+        if self.fault == "transient_op":
+            # the comparator's hold timer keeps dout low for 20 us, and the monitor at zero
+            transient_op = True
+            hold = self.points[1][0] if len(self.points) > 2 else 0.0
+            if stop < 20e-6 or hold < 20e-6:
+                vectors["dout"] = np.zeros(50)
+            vectors["monitor"] = np.where(time < 20e-6, 0.0, vectors["monitor"])
         if faulty and self.fault == "missing_dout":
             del vectors["dout"]
         elif faulty and self.fault == "missing_monitor":
@@ -91,4 +99,4 @@ class FakeDie:
             time = time * 0.5
         elif faulty and self.fault == "aborted":
             ok, errors = False, ["tran simulation(s) aborted"]
-        return Trial(ok, errors, temperature, plot, time, vectors)
+        return Trial(ok, errors, temperature, plot, time, vectors, transient_op)

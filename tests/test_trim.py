@@ -224,3 +224,23 @@ def test_unsettled_twice_fails():
     with pytest.raises(TrimError, match="neither 0 nor 1"):
         tester.rising_trial(TARGET_MV)
     assert tester.trials == 2
+
+
+def test_transient_operating_point_runs_again_after_the_hold():
+    steady = Tester(FakeDie(offset_mv=0.4), report=lambda text: None).trim("steady")
+    die = FakeDie(offset_mv=0.4, fault="transient_op")
+    lines = []
+    tester = Tester(die, report=lines.append)
+    result = tester.trim("fallback")
+    assert (result.thr_code, result.bias_code) == (steady.thr_code, steady.bias_code)
+    assert result.threshold_mv == pytest.approx(steady.threshold_mv, abs=1e-9)
+    assert result.current_ua == pytest.approx(steady.current_ua, rel=1e-9)
+    assert any("transient one" in line for line in lines)
+    assert tester.trials > steady.trials
+
+
+def test_transient_operating_point_with_a_short_hold_reads_dout_held():
+    die = FakeDie(offset_mv=0.4, fault="transient_op")
+    die.set_test_input([(0.0, 0.0), (0.5e-6, 0.0), (1.5e-6, 0.01), (3.5e-6, 0.01)])
+    assert die.tran(3.5e-6).transient_op
+    assert die.tran(3.5e-6).vectors["dout"][-1] == 0.0
