@@ -28,14 +28,17 @@ vdd, 0.5 nH on each of the two ground pins) with the off-core coils Lm (11.5 nH)
 
 ## Results
 
-The figures below come from `.ci/run` (`make test`) in a clean clone of commit 8fd6b6c on
-2026-12-23, with an empty HOME and a copy of the shared documents beside it. It exited 0 in
-36 minutes of wall time and 197 core-minutes of user CPU time (`/usr/bin/time`, 11830 s) on
+The figures below come from `.ci/run` (`make test`) in a clean clone of commit 31a98b5 on
+2026-12-23, with an empty HOME and nothing beside the clone, so signoff's lock check had no
+locked copy to compare and read N/A (signoff/jorwen.limits.toml is an exact copy, and earlier
+runs with the shared documents beside the clone compared it). It exited 0 in
+44 minutes of wall time and 220 core-minutes of user CPU time (`/usr/bin/time`, 13222 s) on
 8 cores, against a budget of 60 minutes and 300 core-minutes, with the four configurations run
-side by side. `signoff run signoff/jorwen.toml` met all 32 rows and ended SIGNOFF OPEN on one
-listed miss, the planted wide gate-bias diode against `ber`; the same patch against `det_decay`
-was caught. A second clean-clone run, of commit a646d71 (rf_stab's two estimates swept in one
-loop, with the same figures), ended the same in 36 minutes and 192 core-minutes (11530 s). rf_fet, det_pair and bb_pair ended SIGNOFF PASS. The three drawn cells are simulated
+side by side. Other jobs shared the machine during that run, so its times are high by an unknown
+part (the clean-clone runs of commits 8fd6b6c and a646d71, on a machine of their own, took 36
+minutes and 197 and 192 core-minutes). `signoff run signoff/jorwen.toml` met all 32 rows and
+ended SIGNOFF OPEN on one listed miss, the planted wide gate-bias diode against `ber`; the same
+patch against `det_decay` was caught. rf_fet, det_pair and bb_pair ended SIGNOFF PASS. The three drawn cells are simulated
 from their merged extraction, with capacitance only, and thr_dac, the comparator and bias_gen
 from their schematics with junction areas and estimated wire loads, so signoff labels the
 macro's rows "on the schematic". Each figure is the worst of its run, from the bench in the
@@ -50,7 +53,7 @@ first column. The limits are the specification's, or the project's own where mar
 | `chain.lna_ua` (µA, trimmed bias) | 203.6 | 194.2 | 241.3 | 210.6 | |
 | chain_cost: `chain.mosfet_points` (173 MOSFETs) | 1.91e8 | 1.99e8 | 1.89e8 | 1.83e8 | at most 2.2e8 (own row) |
 | `chain.time_points` | 1.105e6 | 1.150e6 | 1.091e6 | 1.055e6 | |
-| `chain.chain_seconds` (s, one thread) | 1778 | 1836 | 1685 | 1698 | recorded |
+| `chain.chain_seconds` (s, one thread, shared machine) | 1969 | 2077 | 1855 | 1859 | recorded |
 | s11: `s11.s11_db` (dB) | -17.5 | -13.9 | -13.9 | -18.8 | at most -7 |
 | rf_stability: `rf_stab.mu_min`, 60 Ω of substrate | 1.023 | 1.013 | 1.011 | 1.026 | at least 1 |
 | rf_stability_high: `rf_stab.mu_min_high`, 6.7 kΩ of substrate | 1.023 | 1.011 | 1.010 | 1.026 | at least 1 (own row) |
@@ -65,16 +68,18 @@ first column. The limits are the specification's, or the project's own where mar
 | cmp_hyst_min, cmp_hyst_max: `cmp_dc.hyst_*_mv` (mV) | 0.259, 0.260 | 0.246, 0.247 | 0.254, 0.255 | 0.268, 0.269 | 0.2 to 0.35 (own rows) |
 | cmp_edges_min, cmp_edges_max: `cmp_dc.edges_*` | 1, 1 | 1, 1 | 1, 1 | 1, 1 | exactly 1 (own rows) |
 | threshold_trimmed: `threshold.error_mv` at 27 °C, worst of 20 (mV) | 0.198 | 0.202 | | 0.205 | at most 0.5 |
-| threshold_temperature: `threshold.error_mv` at 0 and 70 °C, worst of 40 (mV) | 0.689 | 0.267 | | 0.239 | at most 1.0 |
+| threshold_temperature: `threshold.error_mv` at 0 and 70 °C, worst of 40 (mV) | 0.255 | 0.267 | | 0.239 | at most 1.0 |
 | threshold_untrimmed: `threshold.untrimmed_mv`, worst of 20 (mV) | 0.93 | 0.96 | | 0.89 | recorded |
 | threshold_ss_1v9_70c: `threshold.error_mv` at 1.9 V and 70 °C, worst of 20 (mV) | | | 0.177 | | at most 0.5 (own row) |
 | bias_trimmed: `bias.error_pct` (%) | 0.13 | 2.66 | | 1.80 | at most 5 |
 
 At ff and 1.9 V and 0 °C, cmp_dc gives one edge at each crossing, a hysteresis of 0.265 to
 0.266 mV and a DAC range of -6.04 to 6.02 mV, and at ss there a range of -6.08 to 6.05 mV. The
-threshold rows run at tt, ss_cold and ff_hot only, as the locked rows say. The 0.689 mV of
-threshold_temperature is one sample at tt and 70 °C, and the other 119 readings are at most
-0.267 mV; that sample stays on the pending list against the plan's drift budget of 0.35 mV.
+threshold rows run at tt, ss_cold and ff_hot only, as the locked rows say. Every reading of
+threshold_temperature is within the plan's drift budget of 0.35 mV. The sample that read
+0.689 mV at tt and 70 °C in earlier runs had a trim trial start from ngspice's transient
+operating point, and now reads 0.142 mV, because the trim runs such a trial again past the
+comparator's hold (see the design notes).
 Before the drawn cells were merged, the chain had 206 MOSFETs and cost 2.17e8 to 2.37e8
 MOSFET-points (clean-clone run of commit 6b264ca).
 
