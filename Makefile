@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LAYOUT_CELLS := rf_fet det_pair bb_pair
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: setup demo unit layout extract signoff pending test clean step-check crossings chain-mismatch overload bias-shift nqs-check block-currents pictures plots FORCE
+.PHONY: setup demo unit layout extract cosim cosim-check logic flow signoff pending test clean step-check crossings chain-mismatch overload bias-shift nqs-check block-currents pictures plots FORCE
 
 setup:
 	$(PYTHON) -m pip install --quiet numpy pytest
@@ -33,9 +33,29 @@ build/layout/%.gds: layout/%.tcl FORCE
 extract: layout
 	$(PYTHON) -m jorwen.extract
 
+# Compile the correlator for ngspice's d_cosim into build/cosim/
+COSIM_SOURCES := rtl/correlator.sv rtl/correlator_cosim.sv
+
+cosim: build/cosim/correlator_cosim.vvp
+
+build/cosim/correlator_cosim.vvp: $(COSIM_SOURCES)
+	@mkdir -p build/cosim
+	iverilog -g2012 -o $@ $(COSIM_SOURCES)
+
+# Drive the d_cosim wrapper with the chain's pattern
+cosim-check: cosim
+	ngspice -b benches/cosim_check.sp
+
+# Correlator testbench on the RTL, and the flow with its gate-level testbench
+logic:
+	$(PYTHON) -m jorwen.logic_bench
+
+flow:
+	$(PYTHON) -m jorwen.flow_bench
+
 # Run every configuration whole, side by side, then list what is still open.
 # Each run's output goes to build/runs/NAME.log and is printed whole once all have ended.
-signoff: setup layout extract
+signoff: setup layout extract cosim
 	@rm -rf build/runs && mkdir -p build/runs
 	@for config in $(CONFIGS); do \
 		name=$$(basename $$config .toml); \

@@ -127,3 +127,64 @@ amplifier must work for a common mode from 0.4 to 0.75 V. The detected amplitude
 ``ref - det`` is positive while the carrier is on. The baseband outputs satisfy
 ``outp - outn = A (inp - inn)``, and ``dout`` is high while ``outp - outn``
 is above the comparator's trip point. Logic pins are 1.8 V CMOS and active high.
+
+Correlator
+----------
+
+The wake-pattern correlator is synthesisable SystemVerilog (``rtl/correlator.sv``), built by
+the kit's stock OpenROAD flow on sky130_fd_sc_hd (``flow/run_flow.sh``). It samples ``dout``
+once a bit, shifts the samples into a 16-bit register and compares the register with the
+pattern pins after every sample. ``wake`` rises on the first sample, from the 16th after the
+reset on, after which at most ``err0 + 2·err1`` bits differ, and it stays high until the
+reset.
+
+========= ========= ===========================================================
+Pin       Direction Function
+========= ========= ===========================================================
+clk       input     2.0 MHz clock from the oscillator, 8 clocks a bit
+en        input     receiver enable; low asserts the reset at once
+corr_en   input     wake-pattern mode; low asserts the reset at once
+test_en   input     test mode; with corr_en high, clk_mon runs
+dout      input     comparator output, asynchronous to clk
+pat[15:0] input     pattern, pat[15] sent first; static while corr_en is high
+err[1:0]  input     number of bits that may differ; static while corr_en is high
+wake      output    pattern found, held until the reset
+clk_mon   output    clk divided by 16 while test_en is high, else low
+========= ========= ===========================================================
+
+The reset is released through two flip-flops, and ``dout`` passes a two-flop synchroniser.
+The sampler restarts its count at every edge of the synchronised ``dout``. The first sample
+is taken 5 clocks after a rising edge and 2 clocks after a falling edge, because the falling
+edge lags by the detector's pulse stretch of 0.4 to 1.2 µs. Later samples follow every 8
+clocks, and with no edge the sampler free-runs. An edge on the clock of a due sample restarts
+the count and the sample is not taken. This samples the pattern's runs of up to four bits
+correctly for a clock error of ±7.5 %.
+
+The flow constrains ``clk`` at 4 MHz. ``dout``, the enables and the static pins are false
+paths, and so are both outputs, which are read asynchronously. Timing is signed off on the
+routed design at ss, 100 °C, 1.60 V and at ff, −40 °C, 1.95 V, each loaded alone, with a
+5 % derate.
+
+================================ ==================
+Result (flow bench)              Value
+================================ ==================
+Cells, physical-only cells aside 164
+Cell area                        2176 µm²
+Worst setup slack, slow / fast   240.2 / 245.8 ns
+Worst hold slack, slow / fast    0.186 / 0.103 ns
+Power at 2.0 MHz, tt             5.69 µW
+DRC and routing violations       0 and 0
+Gate-level testbench             0 failures, 0 unknown
+================================ ==================
+
+The power is read with the activity of a gate-level run of the testbench's sampling cases at
+the nominal clock. The flow also writes ``6_final_pwr.v``, the netlist with power pins that
+the macro's LVS takes.
+
+You run the RTL testbench with ``make logic`` and the flow with its gate-level testbench with
+``make flow``. In the analog benches the correlator is the subcircuit ``correlator`` of
+``spice/correlator_cosim.spice``, which runs the RTL in ngspice's d_cosim under Icarus.
+``make cosim`` compiles it into ``build/cosim/``, and ``make cosim-check`` runs
+``benches/cosim_check.sp``, in which ``wake`` rises at 86.51 µs, 2.51 µs after the start of
+the pattern's last bit, and stays low with the complement on the pattern pins. Note that
+ngspice sets trtol to 1 for a deck with XSPICE devices unless ``.options xtrtol`` is given.

@@ -726,3 +726,29 @@ Threshold drift on one sample
    15's trial 26 run again that way (``signoff sim threshold --corner tt --at temp=70
    --samples 20``).
 
+
+Correlator
+----------
+
+Hold repair ran out of buffers
+   The first constraint set a clock uncertainty of 2 ns without naming setup, so it applied to
+   hold too. After the clock tree every register-to-register path missed hold by up to 1.9 ns,
+   and the flow stopped with RSZ-0060 after inserting 101 hold buffers. The uncertainty now
+   applies to setup only. The flow then inserts 25 buffers for its 0.1 ns hold margin, and the
+   worst hold slack is 0.103 ns at the fast corner with a 5 % derate.
+
+Power over budget without activity
+   OpenSTA's default activities gave 10.8 uW at tt and 2.0 MHz, with 4.7 uW in logic that
+   toggles once a bit in the real design. The flow now records the activity of a gate-level
+   run of the testbench's sampling cases at the nominal clock and reads it into the power
+   report, which gives 5.69 uW at tt.
+
+Slow edges clocked the correlator twice
+   adc_bridge gives an unknown level while its input lies between the thresholds at 30 % and
+   70 % of vdd, and Verilog counts both the step from 0 to x and the step from x to 1 as a
+   rising edge. A clock ramp of 100 ns gave two rising edges in a small Icarus module under
+   d_cosim. The shim ``correlator_cosim`` now holds the last defined level of each input.
+
+Cosimulated module without a time scale
+   A module compiled with no ```timescale`` ran under d_cosim in units of 1 s, and its
+   outputs never followed its inputs within the transient. The shim sets 1 ns.
