@@ -29,11 +29,12 @@ rb3 b3_src bias3 1k
 
 * bias generator, its other outputs held near their loads' levels
 xbias bias0 bias1 bias2 bias3 ibias_mon ready ib_rf ib_det ib_cm ib_bb ib_dac ib_cmp en monitor_en
-+ vdd 0 bias_gen
++ vdd 0 ib_osc bias_gen
 vmon ibias_mon 0 0.9
 vrf ib_rf 0 0.65
 vdet ib_det 0 1.0
 vcmb ib_cm 0 0.55
+vosc ib_osc 0 {vdd-0.7}
 
 * detector stand-in, 100 kOhm and 1.5 pF on each input
 vcm cm 0 {vcm}

@@ -25,11 +25,13 @@ vcm ib_cm 0 0.55
 vcmp ib_cmp 0 0.6
 vbb ib_bb 0 {vdd-0.7}
 vdac ib_dac 0 {vdd-0.7}
+vosc ib_osc 0 {vdd-0.7}
 
 * Ready into a logic input
 cready ready 0 5f
 
-xbias bias0 bias1 bias2 bias3 ibias_mon ready ib_rf ib_det ib_cm ib_bb ib_dac ib_cmp en test_en vdd 0 bias_gen
+xbias bias0 bias1 bias2 bias3 ibias_mon ready ib_rf ib_det ib_cm ib_bb ib_dac ib_cmp en test_en vdd 0 ib_osc
++ bias_gen
 
 .control
 set num_threads=1
@@ -156,7 +158,8 @@ let ib_cm_ua = i_cm * 1e6
 let ib_bb_ua = i_bb * 1e6
 let ib_dac_ua = i_dac * 1e6
 let ib_cmp_ua = i_cmp * 1e6
-print ib_rf_ua ib_det_ua ib_cm_ua ib_bb_ua ib_dac_ua ib_cmp_ua
+let ib_osc_ua = -i(vosc) * 1e6
+print ib_rf_ua ib_det_ua ib_cm_ua ib_bb_ua ib_dac_ua ib_cmp_ua ib_osc_ua
 let overhead_ua = (-i(vsup) - i_mon - i_rf - i_det - i_cm - i_cmp) * 1e6
 print overhead_ua
 
@@ -266,7 +269,7 @@ alter vtest dc = $&vnom
 alter ven dc = 0
 op
 let idd_off_na = abs(i(vsup)) * 1e9
-let iout_off_na = (abs(i(vmon)) + abs(i(vrf)) + abs(i(vdet)) + abs(i(vcm)) + abs(i(vbb)) + abs(i(vdac)) + abs(i(vcmp))) * 1e9
+let iout_off_na = (abs(i(vmon)) + abs(i(vrf)) + abs(i(vdet)) + abs(i(vcm)) + abs(i(vbb)) + abs(i(vdac)) + abs(i(vcmp)) + abs(i(vosc))) * 1e9
 let ready_off_v = v(ready)
 print idd_off_na iout_off_na ready_off_v
 .endc

@@ -18,6 +18,7 @@ vcm ib_cm 0 0.55
 vbb ib_bb 0 {vdd-0.7}
 vdac ib_dac 0 {vdd-0.7}
 vcmp ib_cmp 0 {vdd-0.7}
+vosc ib_osc 0 {vdd-0.7}
 cready ready 0 5f
 
 * Loop break between the pfet diode and the mirror gate line
@@ -27,7 +28,8 @@ cinject pg inject 1
 vinject inject 0 dc 0 ac 1
 
 .include spice/bias_gen.spice
-xbody bias0 bias1 bias2 bias3 ibias_mon ready ib_rf ib_det ib_cm ib_bb ib_dac ib_cmp en test_en vdd 0 pgd pg bias_body
+xbody bias0 bias1 bias2 bias3 ibias_mon ready ib_rf ib_det ib_cm ib_bb ib_dac ib_cmp en test_en vdd 0 pgd pg
++ ib_osc bias_body
 
 .control
 set num_threads=1

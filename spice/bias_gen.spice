@@ -76,6 +76,7 @@ xtrim nr b0 b1 b2 b3 vss bias_trim
 
 * Bias generator body
 .subckt bias_body bias0 bias1 bias2 bias3 ibias_mon ready ib_rf ib_det ib_cm ib_bb ib_dac ib_cmp en test_en vdd vss pgd pg
++ ib_osc
 xcore pgd pg ng bias0 bias1 bias2 bias3 vdd vss bias_core
 
 * Enable logic
@@ -162,6 +163,10 @@ xmr3p rdb rnd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 
 xmr3n rdb rnd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.6 ps=1.6
 xmr4p ready rdb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
 xmr4n ready rdb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
+
+* Oscillator reference, 1 uA sunk
+* It is the last device, so the mismatch draws of every device above it stay as they were.
+xmosc ib_osc ngs vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.6 ps=4.6
 .ends bias_body
 
 * Replica resistor, ten times the core resistor at every code
@@ -183,5 +188,7 @@ xm3 a3 b3 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.6 ps=8
 .ends bias_trim10
 
 .subckt bias_gen bias0 bias1 bias2 bias3 ibias_mon ready ib_rf ib_det ib_cm ib_bb ib_dac ib_cmp en test_en vdd vss
-xbody bias0 bias1 bias2 bias3 ibias_mon ready ib_rf ib_det ib_cm ib_bb ib_dac ib_cmp en test_en vdd vss pg pg bias_body
++ ib_osc
+xbody bias0 bias1 bias2 bias3 ibias_mon ready ib_rf ib_det ib_cm ib_bb ib_dac ib_cmp en test_en vdd vss pg pg
++ ib_osc bias_body
 .ends bias_gen

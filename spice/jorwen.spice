@@ -11,7 +11,7 @@ xcmp outp outn dout ib_cmp en ready vdd vss comparator
 
 * bias
 xbias bias0 bias1 bias2 bias3 ibias_mon ready ib_rf ib_det ib_cm ib_bb ib_dac ib_cmp en test_en
-+ vdd vss bias_gen
++ vdd vss ib_osc bias_gen
 
 * wire load estimates
 * About 0.1 fF/um over the expected route between blocks. Wiring inside the drawn cells comes
@@ -27,6 +27,7 @@ cw_ib_cm ib_cm vss 20f
 cw_ib_bb ib_bb vss 15f
 cw_ib_dac ib_dac vss 15f
 cw_ib_cmp ib_cmp vss 10f
+cw_ib_osc ib_osc vss 40f
 cw_ready ready vss 15f
 cw_en en vss 40f
 cw_test_en test_en vss 30f
