@@ -25,6 +25,7 @@ ib_cm    sourced   1.0 µA   detector, v_cm generator
 ib_bb    sunk      10.1 µA  bb_amp, tail mirror of the input pair
 ib_dac   sunk      1.05 µA  thr_dac, unit current mirror
 ib_cmp   sourced   1.0 µA   comparator, nfet diode of its tail and hysteresis sink
+ib_osc   sunk      1.01 µA  osc, pfet diode of its threshold and ramp mirrors
 ======== ========= ======== ================================================
 
 Supply current
@@ -71,7 +72,8 @@ bb_amp       inp inn test_p test_n outp outn ib en test_en vdd vss
 thr_dac      thr0 thr1 thr2 thr3 thr4 thr5 outp outn ib en vdd vss
 comparator   inp inn dout ib en ready vdd vss
 bias_gen     bias0 bias1 bias2 bias3 ibias_mon ready ib_rf ib_det ib_cm ib_bb
-             ib_dac ib_cmp en test_en vdd vss
+             ib_dac ib_cmp en test_en vdd vss ib_osc
+osc          ib_osc osc0 osc1 osc2 osc3 osc4 corr_en clk vdd vss
 package      rf_in_pin rf_load_pin supply ground rf_in rf_load vdd vss vss_rf
 offcore      port coil supply ground rf_in rf_load vdd vss vss_rf
 jorwen       vdd vss vss_rf rf_in rf_load en test_en test_p test_n thr0 thr1 thr2
@@ -92,6 +94,51 @@ The benches join the two grounds on the die as the layout leaves them (``die_gro
 n-well to substrate diode, on the drawn areas, with the substrate's resistance to the taps of
 ``vss`` at a low estimate of 60 Ω and a high one of 6.7 kΩ. ``ground_estimate`` selects the
 estimate, and every bench but ``rf_stab``, which runs both, takes the low one.
+
+Oscillator
+----------
+
+``osc`` is a relaxation oscillator that gives the correlator its 2.0 MHz clock in the
+wake-pattern mode. A mirror of the 1 µA that ``bias_gen`` sinks from ``ib_osc`` charges a MIM
+capacitor, and the ramp is reset when it reaches the voltage that a second 1 µA mirror drops
+across a string of res_high_po, the kind of the reference's own resistor. The ramp time is
+then set by R·C and the mirror ratio alone, so the reference's drift with temperature cancels.
+The ramp current flows through the comparing nfet, whose gate stands a diode drop above the
+string. The diode and the comparing nfet see the same source voltage at the trip, so their
+body effect cancels. The diode is 16 times wider, and the Vgs difference that this leaves grows
+with temperature and cancels the resistor's +0.05 %/K.
+
+A trip sets a keeper latch and drives clk low at once. The reset follows clk through an RC of
+the same passive kinds, so clk stays low for about 70 ns at tt (57 ns at ff_hot) and the added
+time tracks the passive corners. osc0 to osc3 short binary segments of the string's 15 units,
+and osc4 removes 0.44 pF of the 1.12 pF timing capacitor, a ratio of about 1.57 that joins the
+two halves of the code range. A higher code always gives a higher frequency.
+
+With corr_en low, the series nfet opens the reference input, every mirror turns off, and the
+keeper holds clk low with the ramp reset. The oscillator lands in the same state when
+``bias_gen`` stops sinking with en low, whatever corr_en is. The cell has 17 MOSFETs, since the
+chain's simulation cost counts every device, and the code switches are driven by the pins
+directly.
+
+========================= ============================== ===========================================
+Devices                   Size                           Reason
+========================= ============================== ===========================================
+xm1, reference diode      pfet 2/4 µm, m=5               0.2 µA units, as in bias_gen's mirrors
+xmen, input switch        nfet 0.42/4 µm                 its leakage sets the off current 3 times over
+xmt, xmo, mirrors         pfet 2/4 µm, m=5 each          1 µA into the string and 1 µA into the ramp
+xmd, threshold diode      nfet 4/2 µm, m=16              16 times xmc, for the temperature compensation
+xmc, comparing nfet       nfet 4/2 µm                    cuts the ramp current off at the threshold
+xmk, keeper               pfet 0.42/4 µm                 weak, so xmc overrides it after the reset
+xi1p, xi1n, clk driver    pfet 1/0.5, nfet 1/0.5 µm      drives 20 fF, long against leakage at 0.35 V
+xrd, xcd, reset delay     res_high_po 0.35/565 µm, 67 fF about 45 ns, sets the low clk phase
+xi2p, xi2n, delay buffer  pfet 0.42/4, nfet 1/1 µm       trips near 0.35 vdd, small crossing current
+xmr, ramp reset           nfet 1/0.15 µm                 empties 1.12 pF within the reset
+xc1, xc2, timing          MIM 0.68 pF and 0.44 pF        0.44 pF switched by osc4
+xs4, osc4 switch          pfet 2/0.15 µm                 returns xc2 to vdd, gate on osc4 directly
+xrmin, string             res_high_po 0.69/874 µm        about 411 kΩ fixed part
+xu*, 15 trim units        res_high_po 0.69/26 µm         about 12.2 kΩ each
+xs0 to xs3, code shorts   nfet 2/0.15 µm                 at the grounded end, full gate drive
+========================= ============================== ===========================================
 
 Drawn cells
 -----------

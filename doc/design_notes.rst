@@ -726,3 +726,74 @@ Threshold drift on one sample
    15's trial 26 run again that way (``signoff sim threshold --corner tt --at temp=70
    --samples 20``).
 
+
+Oscillator
+----------
+
+The figures below come from ``signoff sim signoff/jorwen.toml osc`` on the schematic, with the
+reference sunk by a copy of bias_gen's sink mirror and clk into 20 fF.
+
+============= ========= ========= ========= ======= ========= ========= ============ =========
+Corner        Code 0    Code 16   Code 31   Nominal Step max  Step min  Current      Start-up
+============= ========= ========= ========= ======= ========= ========= ============ =========
+tt            1.358 MHz 1.988 MHz 2.792 MHz 16      2.95 %    1.12 %    3.43 µA      0.85 µs
+ss_cold       1.076 MHz 1.581 MHz 2.194 MHz 27      2.87 %    1.78 %    3.28 µA      0.96 µs
+ff_hot        1.763 MHz 2.554 MHz 3.603 MHz 5       3.03 %    -0.89 %   3.73 µA      0.77 µs
+============= ========= ========= ========= ======= ========= ========= ============ =========
+
+With corr_en low the oscillator draws 0.9 to 1.5 nA, and 1.7 to 2.3 nA once the sink stops
+with corr_en high, with clk low in both cases. One low clk phase lasts 70 ns at tt, 89 ns at
+ss_cold and 57 ns at ff_hot.
+
+Crossings with the 27 °C code held
+   The code nearest 2.0 MHz was found at 27 °C and 1.8 V for each process and passive corner
+   and held at 0 and 70 °C and 1.7 and 1.9 V (``--at temp=0,70 --at vdd=1.7,1.9``, run once
+   outside CI). The worst error is -1.84 % (tt, 70 °C, 1.7 V), against 5 % allowed.
+
+   ============ ==== ========== ========== ========== ========== =========== ==========
+   Process      Code 0 °C 1.7 V 0 °C 1.9 V 70 °C 1.7 V 70 °C 1.9 V Steps       Least clk low
+   ============ ==== ========== ========== ========== ========== =========== ==========
+   tt           16   -1.22 %    +0.13 %    -1.84 %    -1.45 %    0.59–3.03 % 68 ns
+   ss, high RC  27   -0.73 %    +1.41 %    -0.97 %    -0.15 %    1.66–3.08 % 83 ns
+   ff, low RC   5    -1.39 %    -0.61 %    -1.78 %    -1.55 %    -0.99–3.06 % 54 ns
+   ============ ==== ========== ========== ========== ========== =========== ==========
+
+Ramp tripped late
+   With the threshold diode the size of the comparing nfet, the ramp ran 45 mV past the string's
+   0.355 V before clk fell, because the ramp current itself passes the comparing nfet and fades
+   as it nears cut-off. The frequency then fell 2.4 % from 27 to 70 °C, which is the resistor's
+   +0.05 %/K and the growing overshoot. The diode is now 16 times wider, so the trip falls
+   below the string's voltage by a Vgs difference that grows with temperature, and the
+   frequency moved by -0.1 and -0.2 % at 0 and 70 °C at tt.
+
+Ideal sink in the bench
+   An ideal 1 µA sink pulled ib_osc below ground once corr_en opened the input switch, turned
+   the switch on again and left 3.8 µA flowing. The bench now sinks through a copy of bias_gen's
+   nfet mirror, which stops at 0 V as the real one does.
+
+Off current at ff_hot
+   The input switch at 1/1 µm leaked 9 nA at ff_hot, and the diode and both mirrors copied it
+   into 28 nA. At 0.42/4 µm the oscillator draws 1.5 nA off there.
+
+Trim range short at ss and 1.7 V
+   Code 31 reaches 2.194 MHz at ss, high passives, 1.7 V, at both 0 and 70 °C, 0.9 % short of
+   the 2.2145 MHz (2.0 MHz plus 7.5 % and 3 %) that the wake bench's move of the code needs.
+   The code range is 2.04 to 2.06 to 1 over the corners, against about 2.07 to 1 from the
+   passives' spread alone, because 3 % steps and a capacitor ratio joining two linear halves
+   allow at most about 2.13 to 1, and the fixed reset delay of about 95 ns dilutes the ratio.
+   This is not fixed yet.
+
+Junction of the two halves
+   The step from code 15 to 16 is 1.1 % at tt, 2.8 % at ss_cold and -0.9 % at ff_hot. Code 15
+   is the large capacitor with the short string and code 16 the reverse, so the step depends on
+   the ratio of the shortest period to the time of one string unit, and the comparator's Vgs
+   offset and the logic delays, which do not follow R·C, move that ratio by about 2 units over
+   the corners. A spread of 3.6 % does not fit the 3 % window, so osc_step and osc_monotonic
+   stand in signoff/pending. Putting the temperature compensation in the mirror ratio instead
+   of a Vgs offset, or a larger string voltage per unit, are the fixes to try next.
+
+Bias generator
+   bias_gen gained the 1 µA sink for ib_osc as the last device of bias_body. At tt,
+   bias_loop read -8.804 dB before and after, bias_dc 10.013 µA at best code 10 before and
+   after, and startup 1.558 µs enable settling and 7.42 nA standby before, 1.558 µs and
+   7.42 nA after.
