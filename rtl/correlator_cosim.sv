@@ -10,9 +10,10 @@ module correlator_cosim (
     logic [22:0] held;
 
     // Keep the last defined level of each input
+    // The block also runs at time zero, so an input that never changes is still taken.
     // adc_bridge gives an unknown level while an edge is between its thresholds, and the step
     // from 0 to x already counts as a rising clock edge, so a slow edge would clock twice.
-    always @(inputs)
+    always_latch
         for (int i = 0; i < 23; i++)
             if (inputs[i] === 1'b0 || inputs[i] === 1'b1) held[i] = inputs[i];
 
