@@ -831,3 +831,24 @@ Bias generator
    bias_loop read -8.804 dB before and after, bias_dc 10.013 µA at best code 10 before and
    after, and startup 1.558 µs enable settling and 7.42 nA standby before, 1.558 µs and
    7.42 nA after.
+
+The oscillator in the macro's transient
+   The macro is not yet built with the oscillator in it. A trial of the whole die at tt, with
+   the oscillator added to the top cell, corr_en raised at 0.5 µs and the correlator held in
+   reset, was run once outside CI to size the wake-pattern benches. At a 20 ns step and
+   trtol 7 its periods ranged from 422 to 690 ns over 40 µs, and each accepted point cost
+   about 24 ms against the usual 2 ms, because the keeper latch and the ramp's comparing nfet
+   switch within one step and Newton iterations fail there. At a 2 ns step the periods held
+   503 ± 0.5 ns, at about 510 points and 0.9 s of one thread for each microsecond. Every bench
+   that runs the macro with corr_en high must therefore hold a step of about 2 ns, which adds
+   about 40,000 points to the chain (about 3 %, over the chain's count of MOSFET-points at
+   ss_cold) and makes a wake bench of 700 µs take about 11 minutes a corner. The oscillator's
+   switching nodes, or the cases' length, must come down before the mode goes into the chain.
+
+Correlator time reversal under d_cosim
+   In the same trial with the correlator under Icarus, ngspice rejected a few timesteps after
+   d_cosim had run the correlator to their end, and the shim reported a time reversal of about
+   1.6 ns two to five times in each run of 40 to 100 µs. d_cosim has no way to take a step back. In
+   40 µs clk_mon still
+   counted exactly 16 clocks in each of its periods, but a bench that relies on the correlator's
+   timing must count these reports and treat any lost clock as a failure.
