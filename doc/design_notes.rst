@@ -848,7 +848,7 @@ The oscillator in the macro's transient
 Correlator time reversal under d_cosim
    In the same trial with the correlator under Icarus, ngspice rejected a few timesteps after
    d_cosim had run the correlator to their end, and the shim reported a time reversal of about
-   1.6 ns two to five times in each run of 40 to 100 µs. d_cosim has no way to take a step back. In
-   40 µs clk_mon still
-   counted exactly 16 clocks in each of its periods, but a bench that relies on the correlator's
-   timing must count these reports and treat any lost clock as a failure.
+   1.6 ns two to five times in each run of 40 to 100 µs. d_cosim has no way to take a step
+   back. In 40 µs clk_mon still counted exactly 16 clocks in each of its periods, but a bench
+   that relies on the correlator's timing must count these reports and treat any lost clock as
+   a failure.
