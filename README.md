@@ -235,6 +235,10 @@ failed is on the pending list.
 | `make block-currents` | reads every block's supply current at tt and ff_hot and writes [doc/block_currents.rst](doc/block_currents.rst) |
 | `make nqs-check` | records `det_cw` with and without the transient non-quasi-static mode on the detector pair in [doc/nqs_check.rst](doc/nqs_check.rst) |
 | `make plots` | draws the datasheet's curves `doc/plot_*.png` from the runs under `build/` (installs matplotlib) |
+| `make cosim` | compiles the correlator and its d_cosim shim with Icarus into `build/cosim/` (`make test` does this first) |
+| `make cosim-check` | drives the d_cosim wrapper of the correlator with the chain's pattern in ngspice and prints when wake rose |
+| `make logic` | runs the correlator's self-checking testbench and reset test under Icarus |
+| `make flow` | takes the correlator through the OpenROAD flow into `build/flow/`, with its timing, power and gate-level testbench |
 
 The records made by `make step-check`, `crossings`, `chain-mismatch`, `bias-shift`, `overload`,
 `nqs-check` and `block-currents` are generated, committed, and never run in CI.
@@ -245,7 +249,9 @@ and `det_cw`) hold one block, with bench currents in place of the bias generator
 `threshold` and `bias` are `python3 -m jorwen.benches NAME`; each trims its die first, then
 holds the codes and moves to the corner's supply and temperature. The `model` bench does the
 same before it measures its block figures. The decks `rf_fet_gm`,
-`det_match` and `bb_offset` hold one drawn cell each for its own configuration.
+`det_match` and `bb_offset` hold one drawn cell each for its own configuration. The `osc` deck
+holds the oscillator alone on a copy of bias_gen's sink. The command benches `logic` and `flow`
+have no corners and hold the correlator's RTL and its routed netlist.
 
 Further documents: [doc/datasheet.rst](doc/datasheet.rst) (the user guide, with the
 electrical characteristics and curves), [doc/design_review.rst](doc/design_review.rst) (the review of the plan and
