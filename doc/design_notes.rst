@@ -845,6 +845,33 @@ The oscillator in the macro's transient
    ss_cold) and makes a wake bench of 700 µs take about 11 minutes a corner. The oscillator's
    switching nodes, or the cases' length, must come down before the mode goes into the chain.
 
+The oscillator at a coarse step
+   ``python3 -m jorwen.osc_coarse`` runs the osc bench's circuit at code 16 directly in ngspice
+   at ``tran 20n 40u 0 20n`` and trtol 7, and prints the spread of the periods about their mean,
+   the accepted points per microsecond and the Newton iterations per point. On today's
+   schematic the periods spread by -35 to +52 % at tt, -49 to +80 % at ss (high passives,
+   1.7 V, 0 °C) and -11 to +30 % at ff (low passives, 1.9 V, 70 °C), at 63 to 86 points and
+   6.0 to 9.7 iterations a point. At a 2 ns step the spread at tt is -0.13 to +0.16 % at
+   2.6 iterations a point.
+
+   Two causes were found in the saved waveforms. The reset pulse is a runt, because clk rises
+   as soon as the ramp is partly discharged and dly then turns back just below the trip of the
+   reset inverter, so the ramp starts each cycle anywhere from -0.29 to +0.14 V. The ramp's
+   discharge through the reset switch also has a time constant of about 2 ns, and the
+   trapezoidal rule at a 20 ns step carries a wrong capacitor current past the release.
+
+   A trial, not committed, put 98 fF from cmp to dly (which holds the reset inverter's input
+   low after cmp falls, so the pulse is full), 18 kΩ of res_high_po in series with the reset
+   switch (a time constant of 12 to 20 ns), a 200 fF delay capacitor and a reset inverter
+   with its trip near 0.65 vdd. The spread fell to -2.5 to +2.6 % at tt, -2.2 to +2.2 % at ss
+   and -3.2 to +3.3 % at ff, at 4.2 to 6.2 iterations a point, which is still five times the
+   ±0.5 % needed. The period also grew from 511 to 731 ns at tt, because the 1 µA ramp
+   current must charge the coupling capacitor before clk falls, and that delay follows the
+   reference current and vdd rather than R·C. The schematic is therefore unchanged, and
+   osc_step and osc_monotonic keep their rows in signoff/pending. A topology whose reset
+   does not race the comparator, such as two capacitors that charge in turn, is the next
+   step to try.
+
 Correlator time reversal under d_cosim
    In the same trial with the correlator under Icarus, ngspice rejected a few timesteps after
    d_cosim had run the correlator to their end, and the shim reported a time reversal of about
