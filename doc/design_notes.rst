@@ -872,6 +872,34 @@ The oscillator at a coarse step
    does not race the comparator, such as two capacitors that charge in turn, is the next
    step to try.
 
+   A second attempt kept the comparator and tried six reset delays, each with a res_high_po
+   resistor in series with the reset switch. They were run at tt only, the first four with
+   ``python3 -m jorwen.osc_coarse`` and the rest with a copy of its deck that also saved the
+   ramp. The ramp column times the period at the ramp's 0.3 V crossing, where the ramp is
+   linear.
+
+   ================================================ ========== ================ ==============
+   Reset delay                                      Period     Spread at clk    Spread at ramp
+   ================================================ ========== ================ ==============
+   10 kΩ series, 50 fF from rst back to dly         613 ns     -13.7 to +5.5 %  not saved
+   second RC stage before the inverter, 10 kΩ       513 ns     -46.4 to +9.3 %  -42 to +57 %
+   second RC stage, longer, 20 kΩ                   584 ns     -5.8 to +4.8 %   -7.6 to +4.8 %
+   both RC stages longer, 30 kΩ                     585 ns     -8.9 to +9.0 %   not saved
+   second RC stage, 30 kΩ, slow reset inverter      587 ns     -45.8 to +10.3 % -10 to +53 %
+   both RC stages longer, 40 kΩ, slow inverter      656 ns     -13.5 to +10.0 % -14 to +11 %
+   ================================================ ========== ================ ==============
+
+   None comes near ±0.5 %, and the first four cost 4.7 to 6.2 iterations a point. The trials
+   point to the step control rather than to the delay. At trtol 7 ngspice does not shorten the step
+   ahead of the reset, so the rise of rst, the discharge, the comparator's release and the
+   rise of clk all fall within one or two 20 ns steps. The step that spans the rising clk
+   edge is 8 to 20 ns long, so linear interpolation alone can misplace the measured edge by up
+   to half a step, about ±2 % of the period. The ramp's own crossings spread almost as much,
+   so the oscillator's timing moves as well, not only its measurement. None of these resets can be
+   timed to ±0.5 % at this step, because every node that sets the next edge would have to
+   move over several steps, and that includes the clk edge that the correlator takes. The schematic is unchanged. Until a topology that the step control
+   resolves is found, the macro's benches must hold a 2 ns step while corr_en is high.
+
 Correlator time reversal under d_cosim
    In the same trial with the correlator under Icarus, ngspice rejected a few timesteps after
    d_cosim had run the correlator to their end, and the shim reported a time reversal of about
