@@ -6,7 +6,8 @@ second reading of the plan added three cases (S1 to S3). The first cut of the wh
 was reviewed again by reading its netlists, benches and trim, which added C1 to C5, and the
 landed design with its drawn core was reviewed once more, which added D1 to D6. The margins
 work was reviewed from its clean-clone run, which added T1 to T4, and the plan for drawing
-the whole macro was reviewed, which added A1 to A5. Each
+the whole macro was reviewed, which added A1 to A5. The plan of the wake-pattern mode added
+P3 to P5. Each
 row gives the failing case, its severity, the fix built into the design and what covers
 it. "Pending" means the covering test does not exist yet or has not been run, and the
 reason is given. Figures of R and S rows come from the schematic, and figures of C and D
@@ -306,3 +307,31 @@ netlist) belong to work that is not built yet.
        by group (width, count, mult, areas and perimeters), on hand-written cases and on the
        three drawn cells, and fails on a missing or garbled netlist. ``bb_offset`` on 100
        samples of the merged bb_pair reads 0.372 mV against 0.327 mV per finger.
+   * - P3
+     - The sampler ignored the pulse stretch, so a fast clock took a fifth sample from a run
+       of four 1s lengthened by s and the register slipped.
+     - High
+     - The first sample comes 5 clocks after a rising edge of the synchronised dout and 2
+       after a falling one, and later ones 8 clocks apart (``rtl/correlator.sv``).
+     - The correlator's Icarus testbench at clock errors of -7.5, 0 and +7.5 % and stretches
+       of 0.4, 0.8 and 1.2 us (``logic`` bench, row ``logic_failures``, and the flow's
+       gate-level netlist, row ``gate_failures``). Pending: the ``wake`` bench on the
+       transistor macro, because the mode is not in the macro yet.
+   * - P4
+     - A fixed or supply-following ramp threshold passes the reference's 14 to 22 % rise from
+       27 to 70 C on to the clock.
+     - High
+     - The ramp threshold is a mirrored current times a string of res_high_po, the
+       reference's own resistor kind, and 5 trim bits (``spice/osc.spice``).
+     - The ``osc`` bench at every corner, and the held-code crossings in the design notes
+       (worst -1.84 % at tt, 70 C, 1.7 V). Pending: the steps at ff_hot (``osc_step``,
+       ``osc_monotonic``) and the row on the trimmed macro, because the mode is not in the
+       macro yet.
+   * - P5
+     - The count of MOSFET-points could not hold the chain with the oscillator.
+     - Medium
+     - A budget of 2.2e8 MOSFET-points and few devices on static code levels; the oscillator
+       has 17 MOSFETs and bias_gen one more for its reference.
+     - Pending: a trial of the macro with the oscillator running needs a step of about 2 ns
+       to hold its period, which the chain's count cannot take yet (design notes, "The
+       oscillator in the macro's transient").
