@@ -772,7 +772,7 @@ Corner        Code 0    Code 16   Code 31   Nominal Step max  Step min  Current 
 ============= ========= ========= ========= ======= ========= ========= ============ =========
 tt            1.358 MHz 1.988 MHz 2.792 MHz 16      2.95 %    1.12 %    3.43 µA      0.85 µs
 ss_cold       1.076 MHz 1.581 MHz 2.194 MHz 27      2.87 %    1.78 %    3.28 µA      0.96 µs
-ff_hot        1.763 MHz 2.554 MHz 3.603 MHz 5       3.03 %    -0.89 %   3.73 µA      0.77 µs
+ff_hot        1.763 MHz 2.554 MHz 3.603 MHz 6       3.03 %    -0.89 %   3.73 µA      0.77 µs
 ============= ========= ========= ========= ======= ========= ========= ============ =========
 
 With corr_en low the oscillator draws 0.9 to 1.5 nA, and 1.7 to 2.3 nA once the sink stops
