@@ -28,17 +28,16 @@ vdd, 0.5 nH on each of the two ground pins) with the off-core coils Lm (11.5 nH)
 
 ## Results
 
-The figures below come from `.ci/run` (`make test`) in a clean clone of commit 31a98b5 on
-2026-12-23, with an empty HOME and nothing beside the clone, so signoff's lock check had no
-locked copy to compare and read N/A (signoff/jorwen.limits.toml is an exact copy, and earlier
-runs with the shared documents beside the clone compared it). It exited 0 in
-44 minutes of wall time and 220 core-minutes of user CPU time (`/usr/bin/time`, 13222 s) on
+The figures below come from `.ci/run` (`make test`) in a clean clone of commit fa2568b on
+2026-12-23, with an empty HOME and a copy of the shared documents beside it. It exited 0 in
+53 minutes of wall time and 251 core-minutes of user CPU time (`/usr/bin/time`, 15058 s) on
 8 cores, against a budget of 60 minutes and 300 core-minutes, with the four configurations run
-side by side. Other jobs shared the machine during that run, so its times are high by an unknown
-part (the clean-clone runs of commits 8fd6b6c and a646d71, on a machine of their own, took 36
-minutes and 197 and 192 core-minutes). `signoff run signoff/jorwen.toml` met all 32 rows and
-ended SIGNOFF OPEN on one listed miss, the planted wide gate-bias diode against `ber`; the same
-patch against `det_decay` was caught. rf_fet, det_pair and bb_pair ended SIGNOFF PASS. The three drawn cells are simulated
+side by side. Up to two other simulations shared the machine during that run, so its times are
+high by an unknown part (the clean-clone runs of commits 8fd6b6c and a646d71, on a machine of
+their own, took 36 minutes and 197 and 192 core-minutes). `signoff run signoff/jorwen.toml`
+met 51 of its 53 rows and ended SIGNOFF OPEN on three listed misses: the oscillator's largest
+and smallest code steps at ff_hot, and the planted wide gate-bias diode against `ber`; the same
+patch against `det_decay` and the planted logic fault were caught. rf_fet, det_pair and bb_pair ended SIGNOFF PASS. The three drawn cells are simulated
 from their merged extraction, with capacitance only, and thr_dac, the comparator and bias_gen
 from their schematics with junction areas and estimated wire loads, so signoff labels the
 macro's rows "on the schematic". Each figure is the worst of its run, from the bench in the
@@ -51,9 +50,9 @@ first column. The limits are the specification's, or the project's own where mar
 | `chain.rise_us`, `chain.fall_us` (µs) | 0.18, 0.54 | 0.17, 0.67 | 0.18, 0.68 | 0.19, 0.39 | (budget 2) |
 | `chain.eye_margin_mv` (mV) | 2.16 | 2.15 | 2.21 | 2.18 | |
 | `chain.lna_ua` (µA, trimmed bias) | 203.6 | 194.2 | 241.3 | 210.6 | |
-| chain_cost: `chain.mosfet_points` (173 MOSFETs) | 1.91e8 | 1.99e8 | 1.89e8 | 1.83e8 | at most 2.2e8 (own row) |
-| `chain.time_points` | 1.105e6 | 1.150e6 | 1.091e6 | 1.055e6 | |
-| `chain.chain_seconds` (s, one thread, shared machine) | 1969 | 2077 | 1855 | 1859 | recorded |
+| chain_cost: `chain.mosfet_points` (174 MOSFETs) | 1.92e8 | 2.00e8 | 1.90e8 | 1.84e8 | at most 2.2e8 (own row) |
+| `chain.time_points` | 1.106e6 | 1.150e6 | 1.091e6 | 1.055e6 | |
+| `chain.chain_seconds` (s, one thread, shared machine) | 2287 | 2398 | 2229 | 2150 | recorded |
 | s11: `s11.s11_db` (dB) | -17.5 | -13.9 | -13.9 | -18.8 | at most -7 |
 | rf_stability: `rf_stab.mu_min`, 60 Ω of substrate | 1.023 | 1.013 | 1.011 | 1.026 | at least 1 |
 | rf_stability_high: `rf_stab.mu_min_high`, 6.7 kΩ of substrate | 1.023 | 1.011 | 1.010 | 1.026 | at least 1 (own row) |
@@ -82,6 +81,41 @@ operating point, and now reads 0.142 mV, because the trim runs such a trial agai
 comparator's hold (see the design notes).
 Before the drawn cells were merged, the chain had 206 MOSFETs and cost 2.17e8 to 2.37e8
 MOSFET-points (clean-clone run of commit 6b264ca).
+
+bias_gen's one new device, the oscillator's reference sink, makes the chain's 174 MOSFETs. The
+oscillator is not yet placed in the macro, so the chain does not run it.
+
+### Wake-pattern blocks
+
+The oscillator (`spice/osc.spice`) and the correlator (`rtl/correlator.sv`) are built and
+checked as blocks. Neither is instantiated in the macro yet, so the wake-pattern mode has no
+row on the transistor macro. The `osc` bench runs the oscillator alone at the four corners on
+a copy of bias_gen's 1 µA sink, with clk into 20 fF, and times 8 periods at every code. The
+`logic` and `flow` benches have no corners and print their figures at tt. All figures come
+from the same clean-clone run.
+
+| Figure | tt | ss_cold | ss_hot | ff_hot | Limit (own rows) |
+|---|---|---|---|---|---|
+| `osc.freq_mhz` at code 16 (MHz) | 1.988 | 1.581 | 1.574 | 2.554 | |
+| `osc.code_nominal`, the code nearest 2.0 MHz | 16 | 27 | 27 | 6 | |
+| osc_step: `osc.step_max_pct` (%) | 2.95 | 2.87 | 2.94 | 3.03 | at most 3 (listed) |
+| osc_monotonic: `osc.step_min_pct` (%) | 1.12 | 1.78 | 1.76 | -0.89 | at least 0 (listed) |
+| `osc.range_low_pct`, `osc.range_high_pct` (%) | -31.7, +40.5 | -31.9, +38.8 | -32.0, +39.4 | -31.0, +41.1 | beyond ±25 |
+| `osc.current_ua` (µA), worst | | | | 3.73 | at most 5 |
+| `osc.off_current_ua` (µA), worst | | | | 0.0015 | at most 0.01 |
+| `osc.startup_us` (µs), worst | | | 1.05 | | at most 2 |
+
+| Correlator figure (`logic`, `flow`) | Value | Limit (own rows) |
+|---|---|---|
+| RTL testbench failures and unknown outputs | 0, 0 | 0 |
+| DRC and routing violations | 0, 0 | 0 |
+| worst setup and hold slack, slow and fast libraries, 5 % derate, 4 MHz clock (ns) | 240.2, 0.103 | at least 0 |
+| power at 2.0 MHz, typical library (µW) | 5.69 | at most 10 |
+| standard cells (without taps and fill) | 164 | |
+| gate-level testbench failures and unknown outputs | 0, 0 | 0 |
+
+The planted fault `tests/faults/correlator_distance_lt.patch` (the distance compared with `<`
+where `<=` is meant) fails 138 cases of the testbench and was caught.
 
 The cells' own configurations judge one row each on the drawn cell alone, from signoff's
 per-finger extraction, at tt (a mismatch row) or at the four corners, in the same run.
