@@ -109,10 +109,12 @@ body effect cancels. The diode is 16 times wider, and the Vgs difference that th
 with temperature and cancels the resistor's +0.05 %/K.
 
 A trip sets a keeper latch and drives clk low at once. The reset follows clk through an RC of
-the same passive kinds, so clk stays low for about 70 ns at tt (57 ns at ff_hot) and the added
+the same passive kinds, so clk stays low for about 70 ns at tt (57 ns at ff_hot, ``osc`` bench on
+the schematic, clean-clone run of commit fa2568b) and the added
 time tracks the passive corners. osc0 to osc3 short binary segments of the string's 15 units,
-and osc4 removes 0.44 pF of the 1.12 pF timing capacitor, a ratio of about 1.57 that joins the
-two halves of the code range. A higher code always gives a higher frequency.
+and osc4 removes 0.44 pF of the 1.12 pF timing capacitor, a capacitance ratio of about 1.6
+that joins the two halves of the code range. With the fixed delays the frequency ratio between
+codes 16 and 0 is 1.46 at tt. A higher code always gives a higher frequency.
 
 With corr_en low, the series nfet opens the reference input, every mirror turns off, and the
 keeper holds clk low with the ramp reset. The oscillator lands in the same state when
@@ -211,6 +213,9 @@ The flow constrains ``clk`` at 4 MHz. ``dout``, the enables and the static pins 
 paths, and so are both outputs, which are read asynchronously. Timing is signed off on the
 routed design at ss, 100 °C, 1.60 V and at ff, −40 °C, 1.95 V, each loaded alone, with a
 5 % derate.
+
+The results below come from the ``flow`` bench (``signoff sim signoff/jorwen.toml flow``, and
+the worst slacks, power and counts again from the clean-clone run of commit fa2568b).
 
 ================================ ==================
 Result (flow bench)              Value

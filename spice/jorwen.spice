@@ -10,6 +10,8 @@ xdac thr0 thr1 thr2 thr3 thr4 thr5 outp outn ib_dac en vdd vss thr_dac
 xcmp outp outn dout ib_cmp en ready vdd vss comparator
 
 * bias
+* ib_osc feeds the wake-pattern oscillator, which the macro does not hold yet, so its sink's
+* drain rests at vss and draws nothing.
 xbias bias0 bias1 bias2 bias3 ibias_mon ready ib_rf ib_det ib_cm ib_bb ib_dac ib_cmp en test_en
 + vdd vss ib_osc bias_gen
 

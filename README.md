@@ -92,7 +92,8 @@ checked as blocks. Neither is instantiated in the macro yet, so the wake-pattern
 row on the transistor macro. The `osc` bench runs the oscillator alone at the four corners on
 a copy of bias_gen's 1 µA sink, with clk into 20 fF, and times 8 periods at every code. The
 `logic` and `flow` benches have no corners and print their figures at tt. All figures come
-from the same clean-clone run.
+from the same clean-clone run, the oscillator's on its schematic, with junction areas and no
+extraction, and the correlator's from its RTL and its routed gate-level netlist.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | Limit (own rows) |
 |---|---|---|---|---|---|
