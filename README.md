@@ -28,13 +28,13 @@ vdd, 0.5 nH on each of the two ground pins) with the off-core coils Lm (11.5 nH)
 
 ## Results
 
-The figures below come from `.ci/run` (`make test`) in a clean clone of commit fa2568b on
-2026-12-23, with an empty HOME and a copy of the shared documents beside it. It exited 0 in
-53 minutes of wall time and 251 core-minutes of user CPU time (`/usr/bin/time`, 15058 s) on
-8 cores, against a budget of 60 minutes and 300 core-minutes, with the four configurations run
-side by side. Up to two other simulations shared the machine during that run, so its times are
-high by an unknown part (the clean-clone runs of commits 8fd6b6c and a646d71, on a machine of
-their own, took 36 minutes and 197 and 192 core-minutes). `signoff run signoff/jorwen.toml`
+The figures below come from `.ci/run` (`make test`) in a clean clone of commit 1a6a265 on
+2026-12-23, with an empty HOME and a copy of the shared documents beside it, on a machine with
+no other work. It exited 0 in 44 minutes of wall time and 217 core-minutes of user CPU time
+(`/usr/bin/time`, 13003 s) on 8 cores, against a budget of 60 minutes and 300 core-minutes,
+with the four configurations run side by side. The run before it, of commit fa2568b (the same
+circuits and benches, with other simulations sharing the machine), took 53 minutes and 251
+core-minutes and gave the same figures as rounded here, but for the chain's seconds. `signoff run signoff/jorwen.toml`
 met 51 of its 53 rows and ended SIGNOFF OPEN on three listed misses: the oscillator's largest
 and smallest code steps at ff_hot, and the planted wide gate-bias diode against `ber`; the same
 patch against `det_decay` and the planted logic fault were caught. rf_fet, det_pair and bb_pair ended SIGNOFF PASS. The three drawn cells are simulated
@@ -52,7 +52,7 @@ first column. The limits are the specification's, or the project's own where mar
 | `chain.lna_ua` (µA, trimmed bias) | 203.6 | 194.2 | 241.3 | 210.6 | |
 | chain_cost: `chain.mosfet_points` (174 MOSFETs) | 1.92e8 | 2.00e8 | 1.90e8 | 1.84e8 | at most 2.2e8 (own row) |
 | `chain.time_points` | 1.106e6 | 1.150e6 | 1.091e6 | 1.055e6 | |
-| `chain.chain_seconds` (s, one thread, shared machine) | 2287 | 2398 | 2229 | 2150 | recorded |
+| `chain.chain_seconds` (s, one thread) | 1891 | 1953 | 1803 | 1791 | recorded |
 | s11: `s11.s11_db` (dB) | -17.5 | -13.9 | -13.9 | -18.8 | at most -7 |
 | rf_stability: `rf_stab.mu_min`, 60 Ω of substrate | 1.023 | 1.013 | 1.011 | 1.026 | at least 1 |
 | rf_stability_high: `rf_stab.mu_min_high`, 6.7 kΩ of substrate | 1.023 | 1.011 | 1.010 | 1.026 | at least 1 (own row) |
