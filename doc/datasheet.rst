@@ -60,7 +60,8 @@ Pins
      - cascode drain of the RF stage, returned to vdd by the off-core load coil Ld
    * - en
      - digital input
-     - 1 turns the receiver on, and 0 turns every block off and holds dout low
+     - 1 turns the receiver on, and 0 turns every block off and holds dout low. Raise en once
+       vdd is within 1.7 to 1.9 V.
    * - test_en
      - digital input
      - 1 connects the baseband inputs to test_p and test_n, turns the detectors off and enables
@@ -86,33 +87,35 @@ Logic pins are 1.8 V CMOS and active high.
 
 The threshold code is thr0 + 2 thr1 + 4 thr2 + 8 thr3 + 16 thr4 + 32 thr5. Code 0 gives the
 highest threshold and code 63 the lowest. The DAC step hardly moves with the bias code, because
-it is set by a current ratio and the thermal voltage. The figures below come from ``cmp_dc``, which holds the baseband amplifier, the DAC and the
-comparator with bench bias currents, in the crossing record (``make crossings``,
-``doc/crossings.rst``, drawn cells extracted). They are referred to the baseband input.
+it is set by a current ratio and the thermal voltage. The figures below come from ``cmp_dc``, which
+holds the baseband amplifier, the DAC and the comparator with bench bias currents, in the
+crossing record recorded at commit 775604e (``make crossings``, ``doc/crossings.rst``, drawn
+cells extracted). They are referred to the baseband input.
 
 .. list-table::
    :header-rows: 1
 
    * - Threshold code figure
-     - At the five crossings
+     - At the six crossings
    * - rising trip at code 0
-     - +5.89 to +6.16 mV
+     - +6.02 to +6.18 mV
    * - rising trip at code 31
-     - +0.08 to +0.10 mV
+     - +0.075 to +0.097 mV
    * - rising trip at code 63
-     - -5.87 to -6.15 mV
+     - -6.04 to -6.22 mV
    * - step
-     - 0.187 to 0.195 mV
+     - 0.191 to 0.197 mV
    * - hysteresis at code 31
-     - 0.30 to 0.36 mV
+     - 0.241 to 0.279 mV
 
-The trim lands on codes 13 to 21 in the recorded runs (``doc/bias_shift.rst`` and
-``doc/chain_mismatch.rst``). The benches use code 19 where they need an untrimmed code.
+At the corners, the clean-clone CI run of commit 1a6a265 gave a step of 0.1945 to 0.1982 mV and
+a hysteresis of 0.246 to 0.269 mV (``cmp_dc``). The benches use code 19 where they need an
+untrimmed code.
 
 The bias code is bias0 + 2 bias1 + 4 bias2 + 8 bias3, and a higher code gives more current. The
-nominal code is 10, where the trim starts. At the five crossings ``bias_dc`` gives 5.47 to
+nominal code is 10, where the trim starts. At the six crossings ``bias_dc`` gives 5.47 to
 8.54 uA into ibias_mon at code 0 and 10.99 to 17.20 uA at code 15 (crossing record, schematic
-bias generator). The recorded trims land on bias codes 4 to 14.
+bias generator).
 
 Operating conditions
 --------------------
@@ -172,21 +175,23 @@ The electrical characteristics are taken at four corners.
      - 70
      - low
 
-The shortest benches of each block were also run at five crossings of the ranges (slow and
-cold, fast and hot at low supply, passives against transistors) in ``doc/crossings.rst``. Every
-row is met there. The DAC range at 1.9 V and 0 C is the one open case (see the last section).
+The shortest benches of each block were also run at six crossings of the ranges (slow and
+cold, fast and hot at low supply, passives against transistors) in ``doc/crossings.rst``, at
+commit 775604e. Every row and budget is met there.
 
 Electrical characteristics
 --------------------------
 
-Each transistor figure comes from the clean-clone CI run of commit 740afd5 (``.ci/run``, on
-2026-12-22), which the Run column writes as "CI 740afd5" beside the bench that printed it. Least
+Each transistor figure comes from the clean-clone CI run of commit 1a6a265 (``.ci/run``, on
+2026-12-23), which the Run column writes as "CI 1a6a265" beside the bench that printed it. Least
 and greatest are taken over the corners that the row runs at, and typical is tt. The threshold
-and bias rows run at tt, ss_cold and ff_hot only. In the Source column, "extracted" means that
-rf_fet, det_pair and bb_pair are simulated from their extracted netlists (capacitance only) and
-the rest of the macro from its schematic, with junction areas and estimated wire loads between
-blocks. "Schematic" means the bench holds no drawn cell, and "model" means the Python model.
-A limit is the specification's unless the row says otherwise.
+and bias rows run at tt, ss_cold and ff_hot only, the 1.9 V threshold row on ss at 1.9 V and
+70 C only, and the cells' offset rows at tt only. rf_fet's transconductance is given at its
+worst corner (ff_hot), the only figure of that row recorded from the run. In the Source column,
+"extracted" means that rf_fet, det_pair and bb_pair are simulated from their merged extraction
+(capacitance only) and the rest of the macro from its schematic, with junction areas and
+estimated wire loads between blocks. "Schematic" means the bench holds no drawn cell, and
+"model" means the Python model. A limit is the specification's unless the row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -206,63 +211,71 @@ A limit is the specification's unless the row says otherwise.
      - 0
      - bits
      - 0 at tt and at every corner
-     - CI 740afd5, ``chain``
+     - CI 1a6a265, ``chain``
      - extracted
    * - Supply power while receiving
-     - 571
-     - 686
-     - 858
+     - 458
+     - 519
+     - 585
      - uW
      - at most 900 at tt
-     - CI 740afd5, ``chain``
+     - CI 1a6a265, ``chain``
      - extracted
    * - Latency, carrier on to dout at half vdd, mean over the pattern's edges
-     - 0.23
-     - 0.24
-     - 0.26
+     - 0.17
+     - 0.18
+     - 0.19
      - us
      - none
-     - CI 740afd5, ``chain``
+     - CI 1a6a265, ``chain``
      - extracted
    * - Latency, carrier off to dout at half vdd, mean over the pattern's edges
-     - 0.66
-     - 0.80
-     - 0.94
+     - 0.39
+     - 0.54
+     - 0.68
      - us
      - none
-     - CI 740afd5, ``chain``
+     - CI 1a6a265, ``chain``
      - extracted
    * - Eye margin, least distance of ref - det from the trip point at the bit centres
-     - 1.88
-     - 1.97
-     - 2.02
+     - 2.15
+     - 2.16
+     - 2.21
      - mV
      - none
-     - CI 740afd5, ``chain``
+     - CI 1a6a265, ``chain``
      - extracted
    * - RF stage current with the port attached, trimmed bias
-     - 220
-     - 250
-     - 301
+     - 194.2
+     - 203.6
+     - 241.3
      - uA
      - none
-     - CI 740afd5, ``chain``
+     - CI 1a6a265, ``chain``
      - extracted
    * - S11 at 2.45 GHz through Lm, bias code 10 untrimmed
-     - -20.0
-     - -20.0
-     - -15.4
+     - -18.8
+     - -17.5
+     - -13.9
      - dB
      - at most -7
-     - CI 740afd5, ``s11``
+     - CI 1a6a265, ``s11``
      - extracted
-   * - Least Edwards-Sinsky mu of the RF stage, 0.1 to 10 GHz
+   * - Least Edwards-Sinsky mu of the RF stage, 0.1 to 10 GHz, 60 ohm of substrate between the grounds
+     - 1.011
+     - 1.023
      - 1.026
-     - 1.031
-     - 1.036
      -
      - at least 1
-     - CI 740afd5, ``rf_stab``
+     - CI 1a6a265, ``rf_stab``
+     - extracted
+   * - The same with 6.7 kohm of substrate
+     - 1.010
+     - 1.023
+     - 1.026
+     -
+     - at least 1, the project's own row
+     - CI 1a6a265, ``rf_stab``
      - extracted
    * - Peak loop gain of the bias reference loop
      - -8.91
@@ -270,31 +283,39 @@ A limit is the specification's unless the row says otherwise.
      - -8.73
      - dB
      - at most -3
-     - CI 740afd5, ``bias_loop``
+     - CI 1a6a265, ``bias_loop``
      - schematic
    * - Threshold error after trim at 27 C, worst of 20 samples
-     - 0.15
-     - 0.18
-     - 0.19
+     - 0.198
+     - 0.198
+     - 0.205
      - mV
      - at most 0.5
-     - CI 740afd5, ``threshold``
+     - CI 1a6a265, ``threshold``
      - extracted, mismatch run
    * - Threshold error at 0 and 70 C with the 27 C codes held, worst of 40
-     - 0.21
-     - 0.21
-     - 0.27
+     - 0.239
+     - 0.255
+     - 0.267
      - mV
      - at most 1.0
-     - CI 740afd5, ``threshold``
+     - CI 1a6a265, ``threshold``
+     - extracted, mismatch run
+   * - Threshold error at 1.9 V and 70 C on ss with the 27 C codes held, worst of 20
+     -
+     -
+     - 0.177
+     - mV
+     - at most 0.5, the project's own row
+     - CI 1a6a265, ``threshold``
      - extracted, mismatch run
    * - Threshold error before trim, worst of 20 samples
-     - 1.31
-     - 1.36
-     - 1.39
+     - 0.89
+     - 0.93
+     - 0.96
      - mV
      - recorded only
-     - CI 740afd5, ``threshold``
+     - CI 1a6a265, ``threshold``
      - extracted, mismatch run
    * - Bias current error after trim at 27 C
      - 0.13
@@ -302,172 +323,163 @@ A limit is the specification's unless the row says otherwise.
      - 2.66
      - %
      - at most 5
-     - CI 740afd5, ``bias``
+     - CI 1a6a265, ``bias``
      - extracted
    * - Bias settled after the end of a 10 us supply ramp
      - 0
      - 0
-     - 0.33
+     - 0
      - us
      - at most 10
-     - CI 740afd5, ``startup``
+     - CI 1a6a265, ``startup``
      - extracted
    * - Bias settled after en rises
-     - 1.93
-     - 2.34
-     - 2.77
+     - 1.30
+     - 1.56
+     - 1.85
      - us
      - at most 10
-     - CI 740afd5, ``startup``
+     - CI 1a6a265, ``startup``
      - extracted
-   * - Highest dout from its release to 20 us after, no RF
-     - 3e-7
-     - 5e-7
-     - 4e-5
+   * - Highest dout from its release to 20 us after, no RF, 10 us supply ramp
+     - 2.8e-7
+     - 1.6e-6
+     - 3.7e-5
      - V
      - at most 0.17, the project's own row
-     - CI 740afd5, ``startup``
+     - CI 1a6a265, ``startup``
      - extracted
-   * - Highest dout during the supply ramp
+   * - Supply current with en low
      - 0.004
-     - 0.051
-     - 0.291
-     - V
-     - recorded only
-     - CI 740afd5, ``startup``
+     - 0.007
+     - 0.350
+     - uA
+     - at most 1, the project's own row
+     - CI 1a6a265, ``startup``
      - extracted
-   * - rf_fet transconductance into its drain at 2.45 GHz and 250 uA
-     - 3.24
-     - 3.51
-     - 3.81
+   * - Detector decay after the carrier stops, detector on its baseband load
+     - 0.230
+     - 0.245
+     - 0.290
+     - us
+     - at most 0.3, the project's own row
+     - CI 1a6a265, ``det_cw``
+     - extracted
+   * - rf_fet transconductance into its drain at 2.45 GHz and 204 uA
+     - 2.732
+     -
+     -
      - mS
      - at least 2.7, the cell's own row
-     - CI 740afd5, ``rf_fet_gm``
+     - CI 1a6a265, ``rf_fet_gm``
      - extracted cell alone
    * - det_pair offset, sigma of 100 samples at tt
      -
-     - 2.71
+     - 1.583
      -
      - mV
-     - at most 1.67, the cell's own row (missed)
-     - CI 740afd5, ``det_match``
+     - at most 1.67, the cell's own row
+     - CI 1a6a265, ``det_match``
      - extracted cell alone
    * - bb_pair offset, sigma of 100 samples at tt
      -
-     - 0.451
+     - 0.327
      -
      - mV
      - at most 0.5, the cell's own row
-     - CI 740afd5, ``bb_offset``
+     - CI 1a6a265, ``bb_offset``
      - extracted cell alone
    * - bb_pair offset, sigma of 20 samples at tt
      -
-     - 0.511
+     - 0.238
      -
      - mV
-     - at most 0.5, the cell's own row (missed)
-     - CI 740afd5, ``bb_offset``
+     - at most 0.5, the cell's own row
+     - CI 1a6a265, ``bb_offset``
      - extracted cell alone
    * - Bit error rate at -40 dBm, with the noise estimate and the worst trimmed threshold
-     - 6.5e-253
-     - 1.8e-211
-     - 3.6e-173
+     - below 1e-12
+     - below 1e-12
+     - below 1e-12
      -
      - at most 1e-3
-     - CI 740afd5, ``model``
+     - CI 1a6a265, ``model``
      - model
    * - Bit error rate at -45 dBm, with the noise estimate
-     - 1.1e-19
-     - 0.158
-     - 0.474
+     - below 1e-12
+     - 0.43
+     - 0.47
      -
      - 1e-3, stretch, gates nothing
-     - CI 740afd5, ``model``
+     - CI 1a6a265, ``model``
      - model
    * - Model against transistors on ref - det at -40 dBm, CW
-     - 0.007
-     - 0.032
-     - 0.078
+     - 0.03
+     - 0.20
+     - 0.40
      - dB
      - at most 1.5
-     - CI 740afd5, ``model``
-     - model
-   * - RF gain, port EMF to the detector's drain at 2.45 GHz
-     - 15.60
-     - 15.75
-     - 16.42
-     - dB
-     - none
-     - CI 740afd5, ``model``
-     - model
-   * - Detector output, settled ref - det at -40 dBm, quasi-static
-     - 9.10
-     - 10.36
-     - 11.56
-     - mV
-     - none
-     - CI 740afd5, ``model``
+     - CI 1a6a265, ``model``
      - model
    * - Detector time constant, fitted to the decay after the carrier
-     - 0.38
-     - 0.41
-     - 0.44
+     - 0.24
+     - 0.27
+     - 0.31
      - us
      - none
-     - CI 740afd5, ``model``
+     - CI 1a6a265, ``model``
      - model
    * - Baseband gain
-     - 22.51
-     - 22.87
-     - 23.11
+     - 22.5
+     - 22.8
+     - 24.1
      - dB
      - none
-     - CI 740afd5, ``model``
+     - CI 1a6a265, ``model``
      - model
    * - Baseband pole
-     - 595
-     - 716
-     - 819
+     - 648
+     - 764
+     - 902
      - kHz
      - none
-     - CI 740afd5, ``model``
+     - CI 1a6a265, ``model``
      - model
    * - Noise at the baseband input, estimate from .noise without carrier
-     - 34.4
-     - 37.5
-     - 41.1
+     - 28.6
+     - 31.5
+     - 35.1
      - uV rms
      - none
-     - CI 740afd5, ``model``
+     - CI 1a6a265, ``model``
      - model, estimate
    * - Margin of a 0 against the falling trip, in noise sigma (estimate)
-     - 28.0
-     - 31.0
-     - 33.9
+     - 35.5
+     - 39.7
+     - 44.1
      - sigma
      - none
-     - CI 740afd5, ``model``
+     - CI 1a6a265, ``model``
      - model, estimate
    * - Margin of a 1 against the rising trip, in noise sigma (estimate)
-     - 184
-     - 236
-     - 291
+     - 164
+     - 263
+     - 365
      - sigma
      - none
-     - CI 740afd5, ``model``
+     - CI 1a6a265, ``model``
      - model, estimate
    * - Sensitivity, input power at a bit error rate of 1e-3
-     - -45.26
-     - -44.74
-     - -44.12
+     - -45.46
+     - -44.53
+     - -43.15
      - dBm
      - none
-     - CI 740afd5, ``model``
+     - CI 1a6a265, ``model``
      - model
 
-The model's figures come from the ``model`` bench in the same clean-clone run (CI 740afd5),
-with the drawn cells extracted, and ``signoff sim signoff/jorwen.toml model`` at each corner on
-commit b464a87 gave the same figures. The noise is an estimate because ngspice's .noise
+The model's figures come from the ``model`` bench in the same clean-clone run (CI 1a6a265),
+with the drawn cells extracted. The noise is an estimate because ngspice's .noise
 analysis runs at the operating point without a carrier, and its devices are silent in a
 transient.
 
@@ -487,15 +499,13 @@ mean of the carrier-on and carrier-off delays. The bench reports the worst rate 
 V_rise = 1.5 mV and 3.5 mV (the trimmed window, target 2.5 mV plus or minus 1.0 mV) and the trip
 measured on its own trimmed die.
 
-The sensitivity is the least input power at which that worst rate is 1e-3. It is -45.3 to
--44.1 dBm over the corners, and the rate falls from about 0.5 to far below 1e-12 within about
-1 dB (``doc/plot_ber.png``). The window's upper edge, not the noise, sets it, because the noise
-estimate of 34 to 41 uV is about 1 % of the 3.5 mV edge. The -45 dBm stretch row is met at
-ss_cold only. The model's ref - det at -45 dBm is 2.96 mV at ff_hot, 3.40 mV at tt and 3.48 mV
-at ss_hot against the 3.5 mV edge, so the row lacks 0.88, 0.26 and 0.16 dB of input power
-there (0.54, 0.10 and 0.02 mV of detected amplitude before the noise is counted). The chain
-received the pattern with no bit error at -40 dBm at every corner (CI 740afd5) and at the
-stronger inputs in the next section.
+The sensitivity is the least input power at which that worst rate is 1e-3. It is -45.46 to
+-43.15 dBm over the corners (CI 1a6a265). The window's upper edge, not the noise, sets it,
+because the noise estimate of 28.6 to 35.1 uV is about 1 % of the 3.5 mV edge. The -45 dBm
+stretch row is met at ss_cold and ss_hot. At tt and ff_hot it reads 0.43 and 0.47, because the
+model's ref - det at -45 dBm lies under the window's upper edge there. The chain received the
+pattern with no bit error at -40 dBm at every corner (CI 1a6a265), and, on an earlier design,
+at the stronger inputs of the section on strong inputs.
 
 The detector's conversion is stated as quasi-static, which is how the kit's BSIM4 model runs in
 every bench and row above.
@@ -511,16 +521,18 @@ uncertainty on the detected amplitude, the sensitivity and the strong-input beha
 
 Three points bear on the transistor figures.
 
-* The chain lets the truncation error set its time step, which reads the detected amplitude
-  6.85 % low against a fixed step of 1/48 of the carrier cycle (``make step-check``,
-  ``doc/step_check.rst``, schematic at tt). This errs on the safe side for bit errors.
-* Only capacitance is extracted. With resistance extracted as well, in a private run at tt
-  outside CI, the gain from the matched port voltage to rf_load fell from 23.1 to 21.9 dB, 1.1 dB
-  of it in the 12 um poly gates of rf_fet, and S11 improved to -30 dB. The detector then sees
-  about 1.2 dB less carrier than the rows above assume.
-* The chain runs one die without mismatch at each corner. On the design of commit 740afd5, with
-  three fixed mismatch seeds at tt and at ss_cold, every die received the pattern without error, with eye margins of 1.95 to 2.10 mV
-  (``make chain-mismatch``, ``doc/chain_mismatch.rst``, drawn cells extracted).
+* The chain lets the truncation error set its time step. On the schematic of an earlier design
+  at tt (``make step-check``, ``doc/step_check.rst``, recorded at commit 44b5ede), this read
+  the detected amplitude 6.85 % low against a fixed step of 1/48 of the carrier cycle, which
+  errs on the safe side for bit errors.
+* Only capacitance is extracted. With resistance extracted as well, in a private run at tt on
+  an earlier design, outside CI, the gain from the matched port voltage to rf_load fell from
+  23.1 to 21.9 dB, 1.1 dB of it in the 12 um poly gates of rf_fet, and S11 improved to -30 dB.
+  The detector then saw about 1.2 dB less carrier than that design's rows assumed.
+* The chain runs one die without mismatch at each corner. On the design of commit 740afd5,
+  with three fixed mismatch seeds at tt and at ss_cold, every die received the pattern without
+  error, with eye margins of 1.95 to 2.10 mV (``make chain-mismatch``,
+  ``doc/chain_mismatch.rst``, drawn cells extracted).
 
 Production trim
 ---------------
@@ -546,7 +558,8 @@ The steps run in this order, starting at bias code 10.
    trim table is written.
 
 The shift that step 3 takes out is recorded in ``doc/bias_shift.rst`` (``make bias-shift``,
-schematic). It reached 0.081 mV, and every die ended within 0.184 mV of the target.
+schematic of an earlier design, recorded at commit a58de2d). It reached 0.081 mV there, and
+every die ended within 0.184 mV of the target.
 
 The die fails, and gets no table, in any of these cases.
 
@@ -582,13 +595,11 @@ one behind. ``trim_table.csv`` holds one row for each die in the columns below.
    * - status
      - pass
 
-As an example, the trim of the ``model`` bench's die at tt (``signoff sim``, commit b464a87,
-drawn cells extracted, no mismatch) wrote this table.
+The file begins with this header line.
 
 ::
 
     die,thr_code,bias_code,threshold_mv,current_ua,status
-    tt,19,10,2.3406,10.0130,pass
 
 The trim of one simulated die is run with ``python3 -m jorwen.trim --corner tt --out build/trim``.
 
@@ -652,29 +663,29 @@ Start-up and mode changes
 -------------------------
 
 The ``startup`` bench ramps vdd from 0 to the corner's supply in 10 us with en high and no RF,
-then takes en low and high again. The reference current is within 2 % of its settled value
-0 to 0.33 us after the end of the ramp and 1.93 to 2.77 us after en rises (CI 740afd5, see the
+then takes en low and high again. The reference current is within 2 % of its settled value by
+the end of the ramp at every corner and 1.30 to 1.85 us after en rises (CI 1a6a265, see the
 table).
 
 The bias generator raises its internal ready signal once its current reaches about half the
-settled value. The comparator holds dout low while en or ready is low and for about 16 us after
-ready rises. The detector pair and the baseband amplifier need up to about 10 us after ready to
-settle from a cold start, and a mismatched pair reads as a carrier until then. In ``cmp_dc`` at
-the crossings the hold lasts 13.0 to 21.0 us. If ready drops, dout falls within 5 to 12 ns and
-is held again for the same time (crossing record).
+settled value. The comparator holds dout low while en or ready is low and for a hold time after
+ready rises, while the detector pair and the baseband amplifier settle from a cold start. A
+mismatched pair reads as a carrier until it has settled. In ``cmp_dc`` at the crossings the hold
+lasts 13.7 to 21.7 us. If ready drops, dout falls within 6.1 to 11.6 ns and is held again for
+the same time (crossing record).
 
-At the crossings the release of dout came 9.1 to 37.9 us after the end of the supply ramp and
-11.4 to 39.8 us after en rose (``startup``, ``doc/crossings.rst``). The latest release in each
+At the crossings the release of dout came 9.2 to 34.2 us after the end of the supply ramp and
+11.7 to 36.3 us after en rose (``startup``, ``doc/crossings.rst``). The latest release in each
 case is with every pin low, which includes bias code 0 and so the least current. A carrier that
-arrives before the release is not passed to dout. After the release, with no RF, dout stays below
-4e-5 V at every corner with the nominal codes, with MD shifted by 5 mV and by 9 mV either way, and
-with every pin low (CI 740afd5, ``startup``). During the ramp itself the logic has no defined
-levels, and dout reached 0.291 V at ff_hot while vdd was near 0.53 V.
+arrives before the release is not passed to dout. On the 10 us ramp, after the release, with no
+RF, dout stays below 4e-5 V at every corner with the nominal codes, with MD shifted by 5 mV and
+by 9 mV either way, and with every pin low (CI 1a6a265, ``startup``). On a 1 ms supply ramp with
+en high, dout went high with no carrier while vdd was still below 1.7 V, so raise en only once
+vdd is within 1.7 to 1.9 V. During the ramp itself the logic has no defined levels, and at the
+crossings dout reached 0.29 V during the 10 us ramp (ff, 1.7 V, 70 C).
 
 With en low the macro draws at most 1 uA from vdd at every corner (row ``standby_current``),
-read from the ``startup`` transient over the 5 us before en rises again. ``signoff sim`` on
-commit e4d8ed5 gave 0.003 to 0.017 uA at tt, ss_cold and ss_hot and 0.44 uA at ff_hot, drawn
-cells extracted.
+read from the ``startup`` transient over the 5 us before en rises again (see the table).
 
 test_en high turns the detectors off, connects test_p and test_n to the baseband inputs and
 turns on the ibias_mon copy. The benches start each run in normal mode from its own operating
@@ -682,7 +693,7 @@ point, so the settling of the detector and baseband after test_en falls has not 
 
 The code pins are static levels. With code 0 the threshold is at its highest, so pins that are
 still low after reset keep dout low. Codes above 31 put the rising trip below zero (code 31
-trips at +0.08 to +0.10 mV at the crossings), and with such a code dout can be high with no
+trips at +0.075 to +0.097 mV at the crossings), and with such a code dout can be high with no
 carrier. No bench changes a code while en is high in normal mode, so what dout does during a code
 change there is not known. You should load the codes while en is low, so that the hold after en
 rises covers the change.
@@ -693,35 +704,43 @@ Layout
 The three core cells are drawn by the Magic scripts in ``layout/`` from the kit's device
 generators, and ``make layout`` writes them to ``build/layout/``. Every cell is DRC clean in the
 kit's KLayout deck and in Magic's full rules, and matches its schematic in LVS (Magic and netgen)
-in its own configuration ``signoff/CELL.toml``. The figures below come from the clean-clone CI
-run of commit 6b264ca.
+in its own configuration ``signoff/CELL.toml``, which ended SIGNOFF PASS for each cell in the
+clean-clone CI run of commit 1a6a265. The macro's benches simulate the merged extraction that
+``make extract`` writes, in which each group of parallel fingers is one device. The figures below
+come from the clean-clone CI run of commit 8fd6b6c, and no cell has been redrawn since.
 
 .. list-table::
    :header-rows: 1
 
    * - Cell
      - Size (um)
-     - Extracted devices
+     - Devices per finger
+     - Devices merged
      - Wiring capacitance (fF)
      - Picture
    * - rf_fet
-     - 6.54 x 13.99
+     - 10.15 x 17.6
      - 8
-     - 22.6
+     - 2
+     - 61.1
      - ``doc/layout_rf_fet.png``
    * - det_pair
      - 18.22 x 9.62
      - 6
+     - 2
      - 17.9
      - ``doc/layout_det_pair.png``
    * - bb_pair
      - 17.93 x 299.73
      - 20
+     - 2
      - 1312.4
      - ``doc/layout_bb_pair.png`` (centre of the array)
 
 rf_fet holds M1 as 4 fingers of 12/0.15 um and M2 as 4 fingers of 6/0.15 um, each device in its
-own substrate ring, with the gates contacted at both ends. det_pair interdigitates MD and MR
+own ring, with the gates contacted at both ends, all in a p-well isolated by a 9.35 x 16.8 um
+deep n-well whose n-well ring is the pin dnw (tied to vdd in rf_stage). Its p-well is tapped to
+vss_rf, so LVS keeps vss_rf a net apart from the substrate. det_pair interdigitates MD and MR
 (2 fingers of 7.2/1.8 um each) as D R R D about one centroid, with a grounded dummy at each end.
 bb_pair is a two-dimensional common-centroid array, ABBAABBA over BAABBAAB, of 144/0.5 um fingers
 with their gates strapped at both ends, a dummy at each row end and an n-tap guard ring on the
@@ -807,13 +826,13 @@ the present design.
    :alt: model bit error rate against input power
 
    Bit error rate of the model against input power at each corner, with the noise estimate.
-   The runs are those of the model's figures above (``signoff sim`` of ``model``, commit b464a87).
+   The runs are ``signoff sim`` of ``model`` at each corner on commit b464a87.
 
 .. figure:: plot_detected.png
    :alt: detected amplitude against input power
 
    Detected amplitude ref - det against input power, from the model and from the transistors.
-   The model's curves and the CW points come from the ``model`` runs above (commit b464a87), and
+   The model's curves and the CW points come from those ``model`` runs (commit b464a87), and
    the chain's points from ``make overload`` (``doc/overload.rst``, commit ab08564).
 
 .. figure:: plot_threshold.png
@@ -843,21 +862,18 @@ What is still open
 
 These items are on ``signoff/pending``.
 
-* det_pair misses its own offset row. The sigma is 2.71 mV on 100 samples of the extracted pair
-  (2.89 mV on 300) against 1.67 mV, so a 5 mV shift covers only 1.7 sigma. The start-up bench
-  therefore also shifts the pair by 9 mV, which is 3 sigma.
-* bb_pair misses its offset row on 20 samples, with 0.511 mV against 0.5 mV. On 100 samples it
-  gives 0.451 mV and on 300 samples 0.393 mV.
-* The DAC range at 1.9 V and 0 C is -5.87 to +5.89 mV at ss and ff, against 6 mV either way in
-  the design. Every row holds at the crossings, and the trim runs at 1.8 V and 27 C, where the
-  range is -6.12 to +6.11 mV.
-* The extracted chain took 1566 to 1652 s a corner in the clean-clone CI run of commit 740afd5,
-  two corners over a budget of 27 minutes (1620 s), and 1319 to 1441 s in the earlier clean-clone
-  run of the same work (commit cac8572).
-* At ff, 1.9 V and 0 C, dout chatters four times within 0.5 us at the rising trip of code 63
-  before it settles (``cmp_dc`` with its crossings measured one by one), so the comparator has
-  no working hysteresis at that code there. The hysteresis at codes 0 and 31 is normal at that
-  crossing, and the recorded trims land on threshold codes 13 to 21.
-
-The -45 dBm bit error rate is a stretch row that gates nothing. It is met at ss_cold only, as the
-section on electrical characteristics gives.
+* The wake-pattern mode is not in the macro. Its oscillator and correlator are built and
+  checked as blocks, but neither is placed in the macro yet, the trim has no oscillator step,
+  and the chain does not run with the correlator enabled.
+* Only rf_fet, det_pair and bb_pair are drawn. rf_stage, the detector, bb_amp, thr_dac, the
+  comparator, bias_gen and the oscillator are not, and are simulated from their schematics with
+  estimated wire loads.
+* The assembled macro is not built: its top cell, LEF, DRC, LVS and row, and the views that an
+  integrator needs (GDS, LEF, netlists, a behavioural model and its bench).
+* The oscillator's largest code step is 3.03 % at ff_hot (from code 11 to 12) against the
+  project's own limit of 3 % (CI 1a6a265, ``osc``).
+* The oscillator's code is not monotonic at ff_hot, where code 15 to 16 steps by -0.89 %.
+  Both oscillator misses come from the join of the code's two halves (CI 1a6a265, ``osc``).
+* The planted wide gate-bias diode on the detector no longer moves the model's bit error rate,
+  so that fault is not caught by the ``ber`` row. The same fault is caught by the detector
+  decay row.

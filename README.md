@@ -219,8 +219,10 @@ can be redrawn nearer square.
 | ibias_mon | analog output | 10 µA copy of the reference current in test mode, into a pin held at 0.9 V |
 | dout | digital output | recovered data, high while the carrier is on |
 
-After en rises or the supply ramps, dout is held low until the bias generator reports its
-current settled and for about 16 µs after that, while the detector and baseband settle.
+After en rises, or after a 10 µs supply ramp with en high, dout is held low until the bias
+generator reports its current settled and for a hold time after that, while the detector and
+baseband settle. On a 1 ms supply ramp with en high, dout went high with no carrier while vdd
+was still below 1.7 V, so raise en only once vdd is within 1.7 to 1.9 V.
 
 ## Production trim
 
