@@ -89,7 +89,7 @@ The threshold code is thr0 + 2 thr1 + 4 thr2 + 8 thr3 + 16 thr4 + 32 thr5. Code 
 highest threshold and code 63 the lowest. The DAC step hardly moves with the bias code, because
 it is set by a current ratio and the thermal voltage. The figures below come from ``cmp_dc``, which
 holds the baseband amplifier, the DAC and the comparator with bench bias currents, in the
-crossing record recorded at commit 775604e (``make crossings``, ``doc/crossings.rst``, drawn
+crossing record made at commit 775604e (``make crossings``, ``doc/crossings.rst``, drawn
 cells extracted). They are referred to the baseband input.
 
 .. list-table::
@@ -109,7 +109,7 @@ cells extracted). They are referred to the baseband input.
      - 0.241 to 0.279 mV
 
 At the corners, the clean-clone CI run of commit 1a6a265 gave a step of 0.1945 to 0.1982 mV and
-a hysteresis of 0.246 to 0.269 mV (``cmp_dc``). The benches use code 19 where they need an
+a hysteresis of 0.246 to 0.269 mV (``cmp_dc``, drawn cells extracted). The benches use code 19 where they need an
 untrimmed code.
 
 The bias code is bias0 + 2 bias1 + 4 bias2 + 8 bias3, and a higher code gives more current. The
@@ -499,13 +499,12 @@ mean of the carrier-on and carrier-off delays. The bench reports the worst rate 
 V_rise = 1.5 mV and 3.5 mV (the trimmed window, target 2.5 mV plus or minus 1.0 mV) and the trip
 measured on its own trimmed die.
 
-The sensitivity is the least input power at which that worst rate is 1e-3. It is -45.46 to
--43.15 dBm over the corners (CI 1a6a265). The window's upper edge, not the noise, sets it,
-because the noise estimate of 28.6 to 35.1 uV is about 1 % of the 3.5 mV edge. The -45 dBm
-stretch row is met at ss_cold and ss_hot. At tt and ff_hot it reads 0.43 and 0.47, because the
-model's ref - det at -45 dBm lies under the window's upper edge there. The chain received the
-pattern with no bit error at -40 dBm at every corner (CI 1a6a265), and, on an earlier design,
-at the stronger inputs of the section on strong inputs.
+The sensitivity is the least input power at which that worst rate is 1e-3. The window's upper
+edge, not the noise, sets it, because the noise estimate is about 1 % of the 3.5 mV edge. The
+-45 dBm stretch row is met at ss_cold and ss_hot, and missed at tt and ff_hot because the model's
+ref - det at -45 dBm lies under the window's upper edge there. The chain received the pattern
+with no bit error at -40 dBm at every corner, and, on an earlier design, at the stronger inputs
+of the section on strong inputs.
 
 The detector's conversion is stated as quasi-static, which is how the kit's BSIM4 model runs in
 every bench and row above.
@@ -663,9 +662,8 @@ Start-up and mode changes
 -------------------------
 
 The ``startup`` bench ramps vdd from 0 to the corner's supply in 10 us with en high and no RF,
-then takes en low and high again. The reference current is within 2 % of its settled value by
-the end of the ramp at every corner and 1.30 to 1.85 us after en rises (CI 1a6a265, see the
-table).
+then takes en low and high again. The table gives the time that the reference current takes to
+come within 2 % of its settled value after each.
 
 The bias generator raises its internal ready signal once its current reaches about half the
 settled value. The comparator holds dout low while en or ready is low and for a hold time after
@@ -680,8 +678,8 @@ case is with every pin low, which includes bias code 0 and so the least current.
 arrives before the release is not passed to dout. On the 10 us ramp, after the release, with no
 RF, dout stays below 4e-5 V at every corner with the nominal codes, with MD shifted by 5 mV and
 by 9 mV either way, and with every pin low (CI 1a6a265, ``startup``). On a 1 ms supply ramp with
-en high, dout went high with no carrier while vdd was still below 1.7 V, so raise en only once
-vdd is within 1.7 to 1.9 V. During the ramp itself the logic has no defined levels, and at the
+en high, dout went high with no carrier while vdd was still below 1.7 V (a transient of the
+macro outside CI at tt, ss_hot and ff_hot), so raise en only once vdd is within 1.7 to 1.9 V. During the ramp itself the logic has no defined levels, and at the
 crossings dout reached 0.29 V during the 10 us ramp (ff, 1.7 V, 70 C).
 
 With en low the macro draws at most 1 uA from vdd at every corner (row ``standby_current``),
@@ -871,9 +869,10 @@ These items are on ``signoff/pending``.
 * The assembled macro is not built: its top cell, LEF, DRC, LVS and row, and the views that an
   integrator needs (GDS, LEF, netlists, a behavioural model and its bench).
 * The oscillator's largest code step is 3.03 % at ff_hot (from code 11 to 12) against the
-  project's own limit of 3 % (CI 1a6a265, ``osc``).
+  project's own limit of 3 % (CI 1a6a265, ``osc``, schematic).
 * The oscillator's code is not monotonic at ff_hot, where code 15 to 16 steps by -0.89 %.
-  Both oscillator misses come from the join of the code's two halves (CI 1a6a265, ``osc``).
+  Both oscillator misses come from the join of the code's two halves (CI 1a6a265, ``osc``,
+  schematic).
 * The planted wide gate-bias diode on the detector no longer moves the model's bit error rate,
   so that fault is not caught by the ``ber`` row. The same fault is caught by the detector
   decay row.

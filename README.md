@@ -222,7 +222,8 @@ can be redrawn nearer square.
 After en rises, or after a 10 µs supply ramp with en high, dout is held low until the bias
 generator reports its current settled and for a hold time after that, while the detector and
 baseband settle. On a 1 ms supply ramp with en high, dout went high with no carrier while vdd
-was still below 1.7 V, so raise en only once vdd is within 1.7 to 1.9 V.
+was still below 1.7 V (a transient of the macro outside CI at tt, ss_hot and ff_hot), so raise
+en only once vdd is within 1.7 to 1.9 V.
 
 ## Production trim
 
